@@ -1,0 +1,27 @@
+* single-balanced mixer fed by the LNA mirror
+.subckt mixer x lo_p lo_n if_p if_n vdd vss
+
+* transconductor, copy of the LNA diode for a 1:1 mirror
+xm3 cs x vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* switch pair
+* lvt and wide, so the common source sits near 0.45 V under a 1.0 V LO common mode
+xsp if_p lo_p cs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=2
++ ad=4.35 as=8.7 pd=30.58 ps=61.16
+xsn if_n lo_n cs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=2
++ ad=4.35 as=8.7 pd=30.58 ps=61.16
+
+* loads, about 9.2 kohm for 0.3 V at ID3/2
+xrlp vdd if_p vss sky130_fd_pr__res_high_po w=0.69 l=18.5
+xrln vdd if_n vss sky130_fd_pr__res_high_po w=0.69 l=18.5
+
+* LO ripple filter, pole near 70 MHz with RL
+xcfp if_p vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcfn if_n vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+
+* wire loads, removed once drawn
+cwcs cs vss 5f
+cwifp if_p vss 5f
+cwifn if_n vss 5f
+.ends mixer
