@@ -1,7 +1,10 @@
-goalband_frontend noise, antenna to the M3I drain current at 2.44 GHz
-* early form: LNA, x tank and the I mixer, with a bias fixture in place of the bias block
+goalband_frontend noise, antenna to the M3I drain current at 2.44 GHz, and the receiver DSB estimate
+.include circuit/core.spice
 .include circuit/inductor_q10.spice
 .include circuit/x_tank.spice
+
+vdd vdd 0 {vdd}
+ibias 0 ibias 100u
 
 * antenna, pad and source inductor
 vsrc src 0 dc 0 ac 1
@@ -9,26 +12,28 @@ rs src rf_in 50
 cpad rf_in 0 300f
 xls rf_in 0 inductor_q10 ind=8.3n
 
-* bias fixture
-vdd vdd 0 {vdd}
-vgl gl 0 dc 0.7
-rgl gl vg_lna 100k
-iref vg_p 0 206u
-xmpr vg_p vg_p spr vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=15.87 ps=21.16
-xrr1 vdd r1 0 sky130_fd_pr__res_high_po w=2.85 l=1.63
-xrr2 r1 r2 0 sky130_fd_pr__res_high_po w=2.85 l=1.63
-xrr3 r2 r3 0 sky130_fd_pr__res_high_po w=2.85 l=1.63
-xrr4 r3 r4 0 sky130_fd_pr__res_high_po w=2.85 l=1.63
-xrr5 r4 r5 0 sky130_fd_pr__res_high_po w=2.85 l=1.63
-xrr6 r5 r6 0 sky130_fd_pr__res_high_po w=2.85 l=1.63
-xrr7 r6 r7 0 sky130_fd_pr__res_high_po w=2.85 l=1.63
-xrr8 r7 spr 0 sky130_fd_pr__res_high_po w=2.85 l=1.63
+* LO gates through 50 ohm, at the common mode for the RF run
+vlop lop 0 dc 1.0
+vlon lon 0 dc 1.0
+rlip lop g_ip 50
+rlin lon g_in 50
+rlqp lop g_qp 50
+rlqn lon g_qn 50
 
-* LNA, x tank and the I mixer with both LO gates at the common mode
-xlna rf_in x vg_lna vg_p vdd 0 lna
+* test currents: into the I switch pair's common source, and differential at the I mixer outputs
+icsi 0 xcore.xmixi.cs dc 0 ac 0
+iifp 0 if_ip dc 0 ac 0
+iifn if_in 0 dc 0 ac 0
+
+xcore rf_in x vg_lna vg_p g_ip g_in g_qp g_qn if_ip if_in if_qp if_qn vdd 0 core
 xtank x 0 x_tank
-vlo lo 0 1.0
-xmixi x lo lo ifp ifn vdd 0 mixer
+xbias ibias vg_lna vg_p vtail x mon 0 0 0 0 vdd 0 bias
+xbbi if_ip if_in out_ip out_in vtail vdd 0 bb_amp
+xbbq if_qp if_qn out_qp out_qn vtail vdd 0 bb_amp
+rli out_ip out_in 10k
+cli out_ip out_in 1p
+rlq out_qp out_qn 10k
+clq out_qp out_qn 1p
 
 .control
 set wr_singlescale
@@ -38,24 +43,29 @@ set wr_vecnames
 op
 let tcircuit = @rs[temp]
 alter rs dtemp = 16.85 - tcircuit
+let id2_op = 1e6*@m.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "operating point: ID2 $&id2_op uA, x $&v(x) V, cs $&v(xcore.xmixi.cs) V"
 
-* fixture: vg_lna for ID2 = 80 uA
-save all @m.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-dc vgl 0.3 1.4 0.002
-let id2 = @m.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-meas dc vgl_set find v(gl) when id2=80u
-if vgl_set = 0
-  echo "bias fixture failed"
-  quit 1
-end
-alter vgl dc = vgl_set
-op
-let id2_op = 1e6*@m.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-let id3_op = @m.xmixi.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
-echo "id2_ua = $&id2_op" 
-echo "operating point: x $&v(x) V, vg_lna $&v(vg_lna) V, cs $&v(xmixi.cs) V, ID3 $&id3_op A"
+* front end to the M3I drain current
+noise v(xcore.xmixi.cs) vsrc lin 1 2.44e9 2.44e9 1
+wrdata noise_rf.txt all
 
-noise v(xmixi.cs) vsrc lin 1 2.44e9 2.44e9 1
-wrdata noise.txt all
+* impedance at the common source, to turn its voltage into current
+alter vsrc ac = 0
+alter icsi ac = 1
+ac lin 1 2.44e9 2.44e9
+wrdata z_cs.txt v(xcore.xmixi.cs)
+
+* IF side, differential test current at the I mixer outputs
+alter icsi ac = 0
+alter iifp ac = 1
+alter iifn ac = 1
+ac lin 1 10e6 10e6
+wrdata z_if.txt v(out_ip,out_in)
+alter iifp ac = 0
+alter iifn ac = 0
+alter vsrc ac = 1
+noise v(out_ip,out_in) vsrc lin 1 10e6 10e6 1
+wrdata noise_if.txt all
 .endc
 .end

@@ -1,21 +1,46 @@
-"""Noise figure from the noise bench's .noise record."""
+"""Noise figures from the noise bench's records."""
 import os
 import sys
 from pathlib import Path
 
-from frontend_measure import MeasurementError, noise_factor, noise_figure_db, read_wrdata
+import numpy as np
 
-# I mixer parts after the M3I drain: switches and loads
-DOWNSTREAM = ["m.xmixi.xs*", "r.xmixi.xrl*"]
+from frontend_measure import (MeasurementError, dsb_noise_factor, noise_factor, noise_figure_db,
+                              read_wrdata, selected_noise)
+
+SOURCE = "rs"
+SOURCE_OHMS = 50.0
+
+# after the M3I drain: the I switches and loads, the baseband amplifiers,
+# the bench's LO resistors and output loads
+DOWNSTREAM = ["m.xcore.xmixi.xs*", "r.xcore.xmixi.xrl*", "m.xbb*", "r.xbb*", "rl*"]
+
+# IF side of the I channel that the receiver estimate counts
+IF_SIDE = ["m.xcore.xmixi.xs*", "r.xcore.xmixi.xrl*", "m.xbbi.*", "r.xbbi.*"]
+
+
+def single(values, label):
+    values = np.asarray(values)
+    if values.size != 1:
+        raise MeasurementError(f"{label}: expected one frequency point, got {values.size}")
+    return values.reshape(-1)[0]
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    _, vectors = read_wrdata(folder / "noise.txt")
-    factor = noise_factor(vectors, source="rs", source_ohms=50.0, excluded=DOWNSTREAM)
-    if factor.size != 1:
-        raise MeasurementError(f"expected one frequency point, got {factor.size}")
-    print(f"nf_db = {float(noise_figure_db(factor)[0]):.3f}")
+    _, rf = read_wrdata(folder / "noise_rf.txt")
+    front = single(noise_factor(rf, SOURCE, SOURCE_OHMS, DOWNSTREAM), "front-end noise factor")
+    print(f"nf_db = {float(noise_figure_db(front)):.3f}")
+
+    _, z_cs = read_wrdata(folder / "z_cs.txt", complex_data=True)
+    _, z_if = read_wrdata(folder / "z_if.txt", complex_data=True)
+    _, if_run = read_wrdata(folder / "noise_if.txt")
+    source_voltage = single(selected_noise(rf, [SOURCE]), "source noise at the common source")
+    source_current = source_voltage / abs(single(z_cs["v(xcore.xmixi.cs)"], "common-source impedance"))
+    transimpedance = abs(single(z_if["v(out_ip,out_in)"], "IF transimpedance"))
+    if_noise = single(selected_noise(if_run, IF_SIDE), "IF-side noise")
+    receiver = dsb_noise_factor(front, source_current, if_noise, transimpedance)
+    print(f"nf_rx_dsb_db = {float(noise_figure_db(receiver)):.3f}")
 
 
 if __name__ == "__main__":

@@ -10,12 +10,15 @@ xm1 x vg_lna rf vss sky130_fd_pr__nfet_01v8 w=240 l=0.18 nf=24
 xcg1 vg_lna vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * degenerated PMOS source for IB = ID1 + ID2
-* lvt and L 0.5: V_SD,sat near 0.45 V at ss_hot, low output conductance at x
-xmp x vg_p sp vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=48
-+ ad=34.8 as=36.25 pd=253.9 ps=264.5
-* Rp about 165 ohm, 0.53 V at IB, two 2.85 um units in parallel
-xrp1 vdd sp vss sky130_fd_pr__res_high_po w=2.85 l=1.63
-xrp2 vdd sp vss sky130_fd_pr__res_high_po w=2.85 l=1.63
+* lvt, L 0.5 and wide: V_SG stays under 0.85 V at ss_cold, so the replica's
+* NMOS sink keeps its compliance, and x sees a low output conductance
+xmp x vg_p sp vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=64
++ ad=46.4 as=47.85 pd=338.6 ps=349.2
+* Rp about 125 ohm, 0.4 V at IB, four 500 ohm units in parallel
+xrp1 vdd sp vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+xrp2 vdd sp vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+xrp3 vdd sp vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+xrp4 vdd sp vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 * gate bypass against vdd, so the bias line adds no noise in band
 xcgp vg_p vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 

@@ -6,11 +6,20 @@ xm3 cs x vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * switch pair
-* lvt and wide, so the common source sits near 0.45 V under a 1.0 V LO common mode
-xsp if_p lo_p cs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=2
-+ ad=4.35 as=8.7 pd=30.58 ps=61.16
-xsn if_n lo_n cs vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=2
-+ ad=4.35 as=8.7 pd=30.58 ps=61.16
+* lvt, so the common source sits near 0.4 V under a 1.0 V LO common mode;
+* small, to keep the common-source capacitance low
+xsp if_p lo_p cs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+xsn if_n lo_n cs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* gate-to-source coupling, 100 fF each
+* In test mode one gate carries the tone and the other sits at the LO common mode,
+* so cs must follow half the tone. ID3 alone slews cs at about 2 V/ns against
+* 8 V/ns of tone, and the clamped switch would never conduct. The pair of
+* caps drives cs with the gates' common mode, which is flat in mission mode.
+xcbp lo_p cs sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcbn lo_n cs sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * loads, about 9.2 kohm for 0.3 V at ID3/2
 xrlp vdd if_p vss sky130_fd_pr__res_high_po w=0.69 l=18.5

@@ -116,3 +116,39 @@ def noise_figure_db(factor):
     if factor.size == 0 or np.any(~np.isfinite(factor)) or np.any(factor <= 0):
         raise MeasurementError(f"noise factor must be positive and finite, got {factor}")
     return 10 * np.log10(factor)
+
+
+def selected_noise(vectors, patterns):
+    """Output noise density in V/sqrt(Hz) of the devices that the patterns name, added in squares."""
+    if isinstance(patterns, str) or not patterns:
+        raise MeasurementError("patterns must be a non-empty list")
+    devices = device_noise(vectors)
+    chosen = set()
+    for pattern in patterns:
+        matches = [name for name in devices if fnmatch.fnmatchcase(name, pattern.lower())]
+        if not matches:
+            raise MeasurementError(f"pattern {pattern!r} matches no device")
+        chosen.update(matches)
+    return np.sqrt(sum(devices[name] ** 2 for name in chosen))
+
+
+def dsb_noise_factor(front_factor, source_current, if_noise, transimpedance):
+    """Receiver DSB noise factor from the RF front end and the IF side.
+
+    The source's noise current at the transconductor drain (A/sqrt(Hz)) reaches
+    the IF output from both sidebands. The switches turn a drain current of
+    amplitude I into a differential IF current of I/pi on each output, and
+    transimpedance (ohm) is the differential output voltage for a test current
+    of +1 A into one mixer output and -1 A into the other. The IF side's own
+    output noise (V/sqrt(Hz)) is referred to that. Harmonic folding and the
+    switches' noise during the LO transitions are left out.
+    """
+    values = {"front factor": front_factor, "source current": source_current,
+              "IF noise": if_noise, "transimpedance": transimpedance}
+    for label, value in values.items():
+        if not (np.isfinite(value) and value > 0):
+            raise MeasurementError(f"{label} must be positive and finite, got {value}")
+    if front_factor < 1:
+        raise MeasurementError(f"front-end noise factor below 1: {front_factor}")
+    source_output = 2 * (transimpedance * source_current / np.pi) ** 2
+    return front_factor + if_noise ** 2 / source_output

@@ -69,3 +69,17 @@ def rollett(s):
         raise MeasurementError("S12 S21 is zero, K is undefined for a unilateral two-port")
     k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
     return k, np.abs(delta)
+
+
+def remove_shunt(z, port, ohms):
+    """Z matrix with a resistor that shunts one port to ground taken away.
+
+    The bench keeps the source resistor on port 1 so the operating point is
+    the one in use; admittances in parallel add, so it is subtracted in Y.
+    """
+    z = _checked(z, "Z matrix")
+    if port not in (1, 2) or not ohms > 0:
+        raise MeasurementError(f"bad shunt: port {port}, {ohms} ohm")
+    y = np.linalg.inv(z)
+    y[:, port - 1, port - 1] -= 1.0 / ohms
+    return np.linalg.inv(y)

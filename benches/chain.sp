@@ -1,0 +1,72 @@
+goalband_frontend whole circuit with the test controller, mission then test-LO I
+.include build/xschem/frontend.spice
+.include circuit/core.spice
+.include circuit/inductor_q10.spice
+.include circuit/x_tank.spice
+.include $ROOT/circuit/test_ctrl.spice
+
+vdd vdd 0 {vdd}
+ibias 0 ibias 100u
+
+* antenna: 2.45 GHz, 2 mV EMF from 50 ohm, through the pad
+vsrc src 0 dc 0 sin(0 2m 2.45e9)
+rs src rf_in 50
+cpad rf_in 0 300f
+
+* LO through 50 ohm, 2.44 GHz with 40 ps edges
+* 1207 quadrature cycles end before the register update at 495 ns; then lo_ip
+* carries the 0.6 V tone and the other pins sit at 1.0 V, as a tester would
+vbip bip 0 dc 0.6
+vmip mip bip pulse(0 0.8 0 40p 40p 164.918p 409.836p 1207)
+vsip sip mip pwl(0 0 495n 0 495.04n 0.4)
+vtip tip sip sin(0 0.6 2.44e9 495n)
+vbin bin 0 dc 0.6
+vmin min bin pulse(0 0.8 204.918p 40p 40p 164.918p 409.836p 1207)
+vsin sin min pwl(0 0 495n 0 495.04n 0.4)
+vbqp bqp 0 dc 0.6
+vmqp mqp bqp pulse(0 0.8 102.459p 40p 40p 164.918p 409.836p 1207)
+vsqp sqp mqp pwl(0 0 495n 0 495.04n 0.4)
+vbqn bqn 0 dc 0.6
+vmqn mqn bqn pulse(0 0.8 307.377p 40p 40p 164.918p 409.836p 1207)
+vsqn sqn mqn pwl(0 0 495n 0 495.04n 0.4)
+rlip tip lo_ip 50
+rlin sin lo_in 50
+rlqp sqp lo_qp 50
+rlqn sqn lo_qn 50
+
+* test interface: 100 MHz clock rising at 5 ns + k 10 ns, 100 ps edges, through 50 ohm
+vclk clk_s 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 20n 0 20.1n {vdd})
+rrst rst_s rst_n 50
+* word 101 0 00 01 (test-LO I), MSB first, launched on the falling edges from 410 ns
+* sen falls at 490 ns, and the rising edge at 495 ns takes the word
+vsen sen_s 0 pwl(0 0 409.95n 0 410.05n {vdd} 489.95n {vdd} 490.05n 0)
+rsen sen_s sen 50
+vsdi sdi_s 0 pwl(0 0 409.95n 0 410.05n {vdd} 419.95n {vdd} 420.05n 0 429.95n 0 430.05n {vdd}
++ 439.95n {vdd} 440.05n 0 479.95n 0 480.05n {vdd} 489.95n {vdd} 490.05n 0)
+rsdi sdi_s sdi 50
+
+xdut rf_in lo_ip lo_in lo_qp lo_qn ibias clk rst_n sen sdi out_ip out_in out_qp out_qn mon vdd 0 frontend
+rli out_ip out_in 10k
+cli out_ip out_in 1p
+rlq out_qp out_qn 10k
+clq out_qp out_qn 1p
+rmon mon 0 1meg
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rf_in) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd)
++ v(xdut.mission) v(xdut.test_i) v(xdut.test_q) v(xdut.word_error) v(xdut.pd)
+tran 11.7p 1000n 0 11.7p
+let supply = @vdd[dc]
+let idd = -i(vdd)
+meas tran idd_avg avg idd from=200n to=400n
+let idd_ma_value = 1e3*idd_avg
+wrdata chain.txt v(rf_in) v(out_ip) v(out_in) v(out_qp) v(out_qn)
+wrdata chain_control.txt v(xdut.mission) v(xdut.test_i) v(xdut.test_q) v(xdut.word_error) v(xdut.pd)
+echo "supply $&supply V"
+echo "idd_ma = $&idd_ma_value"
+.endc
+.end

@@ -1,0 +1,54 @@
+"""Conversion gains, I/Q phase and test-mode deltas from the conv bench."""
+import os
+import sys
+from pathlib import Path
+
+from frontend_measure import (MeasurementError, conversion_gain_db, fit_tone, quadrature_deg,
+                              quadrature_ok, read_wrdata)
+
+RF_HZ = 2.45e9
+IF_HZ = 10e6
+END = 130e-9
+RF_CYCLES = 245
+IF_CYCLES = 1
+
+# Q lags I at the LO and RF lies above the LO, so Q leads I at the outputs
+QUADRATURE_DEG = 90.0
+QUADRATURE_TOLERANCE_DEG = 5.0
+
+
+def tones(path):
+    time, vectors = read_wrdata(path)
+    for name in ("v(rf_in)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"):
+        if name not in vectors:
+            raise MeasurementError(f"{path}: no {name}")
+    rf = fit_tone(time, vectors["v(rf_in)"], RF_HZ, RF_CYCLES, END)
+    channel_i = fit_tone(time, vectors["v(out_ip)"] - vectors["v(out_in)"], IF_HZ, IF_CYCLES, END)
+    channel_q = fit_tone(time, vectors["v(out_qp)"] - vectors["v(out_qn)"], IF_HZ, IF_CYCLES, END)
+    return (conversion_gain_db(channel_i.amplitude, rf.amplitude),
+            conversion_gain_db(channel_q.amplitude, rf.amplitude),
+            quadrature_deg(channel_i, channel_q))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    gain_i, gain_q, phase = tones(folder / "conv_mission.txt")
+    test_i, _, _ = tones(folder / "conv_test_i.txt")
+    _, test_q, _ = tones(folder / "conv_test_q.txt")
+
+    print(f"Q relative to I in mission mode: {phase:.2f} degrees")
+    if not quadrature_ok(phase, QUADRATURE_DEG, QUADRATURE_TOLERANCE_DEG):
+        raise MeasurementError(
+            f"I and Q are not in quadrature: Q is {phase:.2f} degrees from I, "
+            f"expected {QUADRATURE_DEG:+.0f} within {QUADRATURE_TOLERANCE_DEG}")
+    print(f"gain_i_db = {gain_i:.3f}")
+    print(f"gain_q_db = {gain_q:.3f}")
+    print(f"test_delta_i_db = {test_i - gain_i:.3f}")
+    print(f"test_delta_q_db = {test_q - gain_q:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"conv_post: {error}")

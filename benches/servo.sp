@@ -1,0 +1,75 @@
+goalband_frontend ID2 servo, loop gain and start-up
+.include circuit/core.spice
+.include circuit/inductor_q10.spice
+.include circuit/x_tank.spice
+
+* supplies: DC for the loop gain, a 2 us ramp in the transient
+vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
+ibias 0 ibias dc 100u pwl(0 0 2u 100u)
+vpd pdsrc 0 dc 0 pwl(0 0 40u 0 40.1n 0 40.0001u 0 40.1u {vdd} 45u {vdd} 45.1u 0)
+rpd pdsrc pd 1k
+
+* antenna side
+vsrc src 0 dc 0
+rs src rf_in 50
+cpad rf_in 0 300f
+xls rf_in 0 inductor_q10 ind=8.3n
+
+* LO gates held at the common mode
+vlo lo 0 dc 1.0 pwl(0 0 2u 1.0)
+rlip lo g_ip 50
+rlin lo g_in 50
+rlqp lo g_qp 50
+rlqn lo g_qn 50
+
+* loop broken at the sense input, which is 40 kohm against 1/gm2 at x
+vinj xsense x dc 0 ac 0
+xcore rf_in x vg_lna vg_p g_ip g_in g_qp g_qn if_ip if_in if_qp if_qn vdd 0 core
+xtank x 0 x_tank
+xbias ibias vg_lna vg_p vtail xsense mon 0 0 0 pd vdd 0 bias
+rmon mon 0 1meg
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* operating point
+op
+let id2_op = 1e6*@m.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+let id1_op = 1e3*@m.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+let id3_op = 1e6*@m.xcore.xmixi.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
+set id2_value = "$&id2_op"
+echo "operating point: ID1 $&id1_op mA, ID2 $&id2_op uA, ID3 $&id3_op uA, x $&v(x) V, vg_lna $&v(vg_lna) V, vg_p $&v(vg_p) V, vtail $&v(vtail) V"
+
+* loop gain T = -v(x)/v(xsense)
+alter vinj ac = 1
+ac dec 40 1k 10g
+let loop = -v(x)/v(xsense)
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac f_unity when loop_mag=1 fall=1
+meas ac phase_unity find loop_phase at=f_unity
+let margin = 180 + phase_unity
+set margin_value = "$&margin"
+let dc_gain = loop_mag[0]
+echo "loop gain at 1 kHz $&dc_gain"
+
+* start-up from the supply ramp, then a power-down pulse
+save @m.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[id] v(vg_lna) v(x) v(pd)
+tran 5n 70u 0 20n
+let id2_tran = 1e6*@m.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+meas tran id2_ramp find id2_tran at=38u
+meas tran id2_release find id2_tran at=68u
+echo "ID2 after the ramp $&id2_ramp uA, after power-down $&id2_release uA"
+
+let target = 80
+let ok_ramp = abs(id2_ramp/target - 1) le 0.2
+let ok_release = abs(id2_release/target - 1) le 0.2
+echo "id2_ua = $id2_value"
+if ok_ramp and ok_release
+  echo "phase_margin_deg = $margin_value"
+else
+  echo "start-up failed: no phase margin printed"
+end
+.endc
+.end
