@@ -1,7 +1,36 @@
-# goalband_frontend build
+# goalband_frontend build and checks
 
-.PHONY: all
-all: xschem cosim
+PYTHON ?= python3
+VENV := build/venv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv chain test pytest signoff clean
+all: xschem cosim venv
 
 include mk/xschem.mk
 include mk/cosim.mk
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# whole circuit with the controller, mission then test-LO I, at typical
+chain: all
+	signoff sim signoff/frontend.toml chain --corner tt
+
+test: pytest signoff
+
+pytest: all
+	$(VENV)/bin/python -m pytest -q tests
+
+# each configuration whole; the verdict is the last line of each run
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -36,7 +36,7 @@ def main():
     test_i, _, _ = tones(folder / "conv_test_i.txt")
     _, test_q, _ = tones(folder / "conv_test_q.txt")
 
-    print(f"Q relative to I in mission mode: {phase:.2f} degrees")
+    print(f"quadrature_deg = {phase:.2f}")
     if not quadrature_ok(phase, QUADRATURE_DEG, QUADRATURE_TOLERANCE_DEG):
         raise MeasurementError(
             f"I and Q are not in quadrature: Q is {phase:.2f} degrees from I, "

@@ -1,16 +1,8 @@
 goalband_frontend noise, antenna to the M3I drain current at 2.44 GHz, and the receiver DSB estimate
-.include circuit/core.spice
-.include circuit/inductor_q10.spice
-.include circuit/x_tank.spice
+.include benches/receiver.spice
 
-vdd vdd 0 {vdd}
-ibias 0 ibias 100u
-
-* antenna, pad and source inductor
+* antenna source
 vsrc src 0 dc 0 ac 1
-rs src rf_in 50
-cpad rf_in 0 300f
-xls rf_in 0 inductor_q10 ind=8.3n
 
 * LO gates through 50 ohm, at the common mode for the RF run
 vlop lop 0 dc 1.0
@@ -25,15 +17,7 @@ icsi 0 xcore.xmixi.cs dc 0 ac 0
 iifp 0 if_ip dc 0 ac 0
 iifn if_in 0 dc 0 ac 0
 
-xcore rf_in x vg_lna vg_p g_ip g_in g_qp g_qn if_ip if_in if_qp if_qn vdd 0 core
-xtank x 0 x_tank
-xbias ibias vg_lna vg_p vtail x mon 0 0 0 0 vdd 0 bias
-xbbi if_ip if_in out_ip out_in vtail vdd 0 bb_amp
-xbbq if_qp if_qn out_qp out_qn vtail vdd 0 bb_amp
-rli out_ip out_in 10k
-cli out_ip out_in 1p
-rlq out_qp out_qn 10k
-clq out_qp out_qn 1p
+rpd pd 0 1k
 
 .control
 set wr_singlescale

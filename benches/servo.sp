@@ -13,7 +13,7 @@ rpd pdsrc pd 1k
 vsrc src 0 dc 0
 rs src rf_in 50
 cpad rf_in 0 300f
-xls rf_in 0 inductor_q10 ind=8.3n
+xls rf_in 0 inductor_q10
 
 * LO gates held at the common mode
 vlo lo 0 dc 1.0 pwl(0 0 2u 1.0)
@@ -60,7 +60,8 @@ tran 5n 70u 0 20n
 let id2_tran = 1e6*@m.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran id2_ramp find id2_tran at=38u
 meas tran id2_release find id2_tran at=68u
-echo "ID2 after the ramp $&id2_ramp uA, after power-down $&id2_release uA"
+echo "id2_ramp_ua = $&id2_ramp"
+echo "id2_release_ua = $&id2_release"
 
 let target = 80
 let ok_ramp = abs(id2_ramp/target - 1) le 0.2

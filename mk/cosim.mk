@@ -21,7 +21,7 @@ $(COSIM_DIR):
 	mkdir -p $@
 
 cosim-check: $(COSIM_VVP)
-	python3 tests/cases/test_ctrl_cosim.py
+	python3 tests/cases/run_ctrl_cosim.py
 
 cosim-clean:
 	rm -rf $(COSIM_DIR)

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from frontend_measure import (MeasurementError, device_noise, noise_factor,
-                              noise_figure_db, read_wrdata)
+from frontend_measure import (MeasurementError, device_noise, dsb_noise_factor, noise_factor,
+                              noise_figure_db, read_wrdata, selected_noise)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -56,12 +56,12 @@ def test_double_count_is_caught():
 
 
 def test_pad_at_105c(tmp_path):
-    # The pad's available loss between 50 ohm ends is L = 3.981 (6.00 dB), so
-    # F = 1 + (L - 1) * 378.15 / 290 = 4.887, or 6.89 dB.
+    # The pad's loss between 50 ohm ends is L = 4 (6.02 dB), so
+    # F = 1 + (L - 1) * 378.15 / 290 = 4.912, or 6.91 dB.
     frequency, vectors = run_noise_deck("pad_noise.sp", tmp_path)
     factor = noise_factor(vectors, "rs", 50, excluded=["rl"])
-    assert factor[0] == pytest.approx(4.887, abs=0.005)
-    assert noise_figure_db(factor)[0] == pytest.approx(6.89, abs=0.01)
+    assert factor[0] == pytest.approx(4.912, abs=0.005)
+    assert noise_figure_db(factor)[0] == pytest.approx(6.91, abs=0.01)
 
 
 def test_mosfet_generators(tmp_path):
@@ -76,3 +76,28 @@ def test_mosfet_generators(tmp_path):
     factor = noise_factor(vectors, "rs", 50, excluded=["rl"])
     assert np.all(factor > 1)
     assert factor[0] > factor[-1]
+
+
+def test_selected_noise_adds_in_squares():
+    # rs 1, rl 3 in source power units: together sqrt(4) times the source's density
+    frequency, vectors = read_wrdata(CASES / "noise_hand.txt")
+    source = vectors["onoise_rs"]
+    assert selected_noise(vectors, ["rs", "rl"]) == pytest.approx(2 * source)
+    assert selected_noise(vectors, ["rl"]) == pytest.approx(np.sqrt(3) * source)
+    with pytest.raises(MeasurementError):
+        selected_noise(vectors, ["xnothing*"])
+    with pytest.raises(MeasurementError):
+        selected_noise(vectors, "rl")
+
+
+def test_dsb_estimate():
+    # 1 pA source noise through 1 kohm: 2 (1e-12 1e3 / pi)^2 = 2.026e-19 V^2/Hz at the
+    # output, so an IF side of 4.5e-10 V/sqrt(Hz) adds 1.0
+    if_noise = np.sqrt(2 * (1e-9 / np.pi) ** 2)
+    assert dsb_noise_factor(2.0, 1e-12, if_noise, 1e3) == pytest.approx(3.0)
+    assert dsb_noise_factor(2.0, 1e-12, if_noise, 2e3) == pytest.approx(2.25)
+    assert dsb_noise_factor(2.0, 2e-12, if_noise, 1e3) == pytest.approx(2.25)
+    for bad in [(0.9, 1e-12, if_noise, 1e3), (2.0, 0.0, if_noise, 1e3),
+                (2.0, 1e-12, float("nan"), 1e3), (2.0, 1e-12, if_noise, -1e3)]:
+        with pytest.raises(MeasurementError):
+            dsb_noise_factor(*bad)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from frontend_measure import (MeasurementError, rollett, s11_db, s_from_z,
+from frontend_measure import (MeasurementError, remove_shunt, rollett, s11_db, s_from_z,
                               z_from_injection)
 
 FREQUENCY = np.array([1e9, 2e9])
@@ -60,3 +60,17 @@ def test_s11_of_loads():
 def test_unilateral_k_raises():
     with pytest.raises(MeasurementError):
         rollett(s_from_z(FREQUENCY, constant(50, 0, 10, 50)))
+
+
+def test_remove_shunt():
+    # 100 ohm in series and 200 ohm across port 2 give Z11 300, Z12 = Z21 200, Z22 200;
+    # the bench adds its 50 ohm source across port 1
+    y = np.array([[1 / 100 + 1 / 50, -1 / 100], [-1 / 100, 1 / 100 + 1 / 200]])
+    z_measured = np.array([np.linalg.inv(y)] * 2, dtype=complex)
+    z = remove_shunt(z_measured, 1, 50)
+    assert z[0] == pytest.approx(np.array([[300, 200], [200, 200]]))
+    assert remove_shunt(z_measured, 2, 50)[0, 0, 0] != pytest.approx(300)
+    with pytest.raises(MeasurementError):
+        remove_shunt(z_measured, 3, 50)
+    with pytest.raises(MeasurementError):
+        remove_shunt(z_measured, 1, 0)

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and hand
+calculation, and a second set of cases was raised later against the plan and
+the specification. The table keeps each case that held, its severity, what was
+done about it, and the run or test that covers it. "Now" means the covering run
+is in the tree and runs in CI; "later" means it comes with a part that is not
+built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 25 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - When
+   * - 1
+     - ID2 = IB - ID1 set by plain replicas. The DC resistance of Ls beside the
+       50 ohm source moves M1's source, ID2 rises by more than half, and at
+       ss_cold with high resistors the mixer output drops until the baseband
+       tail starves.
+     - high
+     - A slow servo holds x at the gate voltage of a replica diode carrying
+       ID2/4 and drives vg_lna. ID2 is held within 20 % at every corner.
+     - servo bench (``id2_ua``, ``id2_ramp_ua``, ``id2_release_ua`` at every
+       corner, project rows ``id2_after_ramp`` and ``id2_after_power_down``);
+       ``servo_phase_margin``; ``gain_with_mismatch`` over 20 samples; conv at
+       ss_cold
+     - now
+   * - 2
+     - The noise budget undercounted the mirror term, so NF at ss_hot came out
+       near the 8 dB limit.
+     - high
+     - The noise bench was run on the LNA with one mixer at ss_hot before the
+       other blocks were designed. It read 9.5 to 10.9 dB for the plan's
+       sizes, which led to the x tank and a larger ID1 (see the design notes).
+     - noise bench at every corner (``noise_figure``)
+     - now
+   * - 3
+     - vg_p from a 1:16 replica without a bypass adds the replica's noise
+       sixteen times over.
+     - high
+     - A 2 pF MIM from vg_p to vdd at MP.
+     - noise bench; its per-device listing shows the bias devices
+     - now
+   * - 4
+     - A source resistor at the circuit temperature refers F - 1 to 378 K at
+       ss_hot, so a true 8.3 dB reads 7.35 dB.
+     - medium
+     - The source resistor is held at 290 K. ngspice 45 ignores a resistor's
+       ``temp`` for noise, so the bench sets ``dtemp`` from the circuit
+       temperature, and the measurement refuses a source that is not at 290 K.
+     - pytest: a 6 dB pad (power ratio 4) at 105 C reads F = 4.91
+     - now
+   * - 5
+     - The CPU budget covered only the chain bench.
+     - high
+     - Records of 130 ns, one line of CPU time for every bench, and a one-time
+       check that 35 and 70 points per RF cycle agree within 0.05 dB.
+     - time-step check in the design notes; CI wall time in the README
+     - now
+   * - 6
+     - The chain bench passes when the word is lost, because sen and sdi
+       launched on the sampling edge can give 7 or 9 bits.
+     - medium
+     - sen and sdi change on the falling clock edge. At the register update
+       lo_ip becomes the 0.6 V tone and the other LO pins sit at 1.0 V through
+       50 ohm. The bench prints no gain unless the word was taken, the test-LO
+       I gain is within 3 dB of mission and the Q amplitude fell by 20 dB.
+     - chain bench (``chain_gain_typical``, ``chain_gain``); the controller's
+       own bench with 7-bit and 9-bit words, a wrong key, mode 11 and a reset
+       inside a word
+     - now (chain); later (controller bench)
+   * - 7
+     - At ss_cold a regular transmission gate has a dead band near 1.0 V, a
+       2 GHz pole with the switch gate.
+     - low
+     - lvt transmission gates sized for at most 570 ohm from 0.4 to 1.6 V.
+     - lo_mux bench (project row ``lo_mux_on_resistance`` at every corner);
+       ``test_gain_delta`` rows at ss_cold
+     - now
+   * - 8
+     - A 5 GHz pole at x and a mirror noise term of 0.9 cannot both be had.
+     - medium
+     - The mirror point is chosen for noise, with the x tank taking out the
+       capacitance at x.
+     - noise and conv benches at every corner
+     - now
+   * - 9
+     - No bench checks that I and Q are in quadrature. With both mixers on the
+       I phase, or with lo_qp and lo_qn swapped, every gain row still passes.
+     - high
+     - conv, iq and chain fit the phase as well as the amplitude, and print no
+       gain unless Q leads I by 90 +/- 5 degrees at the outputs (Q lags I at
+       the LO, RF above the LO).
+     - conv (project row ``iq_quadrature``), iq, chain
+     - now
+   * - 10
+     - A servo that fails to start passes sign-off: the only servo row read a
+       loop-gain analysis at whatever operating point ngspice found.
+     - high
+     - The servo bench ramps the supply over 2 us, then pulses pd, and prints
+       ``phase_margin_deg`` only if ID2 is within 20 % of its target after
+       both.
+     - servo bench at every corner
+     - now
+
+Cases 9 and 10 held for the plan as written. Both were checked on the first
+circuits: I and Q came out 90.2 degrees apart at typical, and ID2 recovered
+after the ramp and after power-down at all five corners.
