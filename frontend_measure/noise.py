@@ -57,6 +57,17 @@ def device_noise(vectors):
     return devices
 
 
+def _matching(devices, patterns):
+    """Device names that the shell patterns name; every pattern must name one."""
+    chosen = set()
+    for pattern in patterns:
+        matches = [name for name in devices if fnmatch.fnmatchcase(name, pattern.lower())]
+        if not matches:
+            raise MeasurementError(f"pattern {pattern!r} matches no device")
+        chosen.update(matches)
+    return chosen
+
+
 def noise_factor(vectors, source, source_ohms, excluded=()):
     """Noise factor F = (total - excluded) / source, in powers, over frequency.
 
@@ -92,12 +103,7 @@ def noise_factor(vectors, source, source_ohms, excluded=()):
             f"(or is not {source_ohms} ohm in series with the input source)")
 
     excluded_power = np.zeros_like(source_power)
-    chosen = set()
-    for pattern in excluded:
-        matches = [name for name in devices if fnmatch.fnmatchcase(name, pattern.lower())]
-        if not matches:
-            raise MeasurementError(f"exclusion pattern {pattern!r} matches no device")
-        chosen.update(matches)
+    chosen = _matching(devices, excluded)
     if source in chosen:
         raise MeasurementError(f"the exclusions take in the source resistor {source}")
     for name in chosen:
@@ -123,13 +129,7 @@ def selected_noise(vectors, patterns):
     if isinstance(patterns, str) or not patterns:
         raise MeasurementError("patterns must be a non-empty list")
     devices = device_noise(vectors)
-    chosen = set()
-    for pattern in patterns:
-        matches = [name for name in devices if fnmatch.fnmatchcase(name, pattern.lower())]
-        if not matches:
-            raise MeasurementError(f"pattern {pattern!r} matches no device")
-        chosen.update(matches)
-    return np.sqrt(sum(devices[name] ** 2 for name in chosen))
+    return np.sqrt(sum(devices[name] ** 2 for name in _matching(devices, patterns)))
 
 
 def dsb_noise_factor(front_factor, source_current, if_noise, transimpedance):
