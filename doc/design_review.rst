@@ -109,6 +109,7 @@ built yet and stands in ``signoff/pending``.
      - servo bench at every corner
      - now
 
-Cases 9 and 10 held for the plan as written. Both were checked on the first
-circuits: I and Q came out 90.2 degrees apart at typical, and ID2 recovered
-after the ramp and after power-down at all five corners.
+Cases 9 and 10 held for the plan as written, since it had neither check. On
+the first circuits, in the sign-off run of 2026-12-19, Q led I by 89.5 to
+90.1 degrees at the five corners (conv), and ID2 came back to 75 to 83 uA
+after the ramp and after power-down at all five corners (servo).

@@ -25,7 +25,8 @@ carries a monitor mux.
 
 Every figure below comes from the schematic, with estimated wire loads and
 junction areas, in the full sign-off run `signoff run signoff/frontend.toml`
-of 2026-12-19 (tt: 1.8 V, 27 C). The bench that printed it is named.
+that `.ci/run` made on a clean clone on 2026-12-19 (tt: 1.8 V, 27 C). The
+bench that printed it is named.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
@@ -42,7 +43,7 @@ of 2026-12-19 (tt: 1.8 V, 27 C). The bench that printed it is named.
 | ID2, after the supply ramp | 77.8 uA | 64 to 96 uA (project row) | servo |
 | Servo phase margin | 72.7 degrees | at least 45 degrees | servo |
 | LO mux on-resistance, worst path | 112 ohm | at most 570 ohm (project row) | lo_mux |
-| I/Q gain mismatch, sigma of 20 samples | 0.66 dB | at most 0.2 dB (stretch) | iq |
+| I/Q gain mismatch, sigma of 20 samples | 0.63 dB | at most 0.2 dB (stretch) | iq |
 
 The same run covers the other four corners. Conversion gain, S11, K, the servo
 and the LO mux meet their limits at all of them. The noise figure (8.19 dB at
@@ -92,6 +93,9 @@ controller's co-simulation, then `signoff run` on every configuration in
     make test
 
 The Python packages (numpy, scipy, scikit-rf, pytest) go into `build/venv`.
+That `.ci/run` on a clean clone took 6 min 18 s of wall time and 39.5
+CPU-minutes on 8 cores (2026-12-19), most of it in the five chain runs of about
+4 CPU-minutes each and the 20 mismatch samples of the iq bench.
 
 ## Layout of the tree
 
