@@ -9,8 +9,9 @@ xmcr vtail ibias d0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5
 xm0 d0 vtail vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5
 + ad=1.74 as=1.74 pd=13.74 ps=13.74
 
-* MP replica, 4 of the 64 MP fingers and 16 Rp in 4 units, fed 200 uA for IB near 3.2 mA
-* no cascode on this sink, because vg_p falls to 0.25 V at ss_cold
+* MP replica, 4 of the 64 MP fingers and 16 Rp in 4 units, fed 200 uA for IB of 3.2 mA
+* No cascode on this sink, because vg_p falls to 0.28 V at ss_cold. Its output
+* conductance lifts IB to about 3.6 mA at typical.
 xmp0 vg_p vtail vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10
 + ad=2.9 as=3.48 pd=22.9 ps=27.48
 xmpr vg_p vg_p spr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4
