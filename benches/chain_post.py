@@ -5,12 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from conv_post import QUADRATURE_DEG, QUADRATURE_TOLERANCE_DEG
-from frontend_measure import (MeasurementError, conversion_gain_db, fit_tone, lower_gain_db,
-                              quadrature_deg, quadrature_ok, read_wrdata)
+from conv_post import channel_tones, require_quadrature
+from frontend_measure import (MeasurementError, conversion_gain_db, lower_gain_db, quadrature_deg,
+                              read_wrdata)
 
-RF_HZ = 2.45e9
-IF_HZ = 10e6
 MISSION_END = 400e-9
 TEST_END = 1000e-9
 IF_CYCLES = 2
@@ -18,13 +16,6 @@ RF_CYCLES = 490
 
 TEST_GAIN_WINDOW_DB = 3.0
 Q_DROP_DB = 20.0
-
-
-def window(time, vectors, end):
-    rf = fit_tone(time, vectors["v(rf_in)"], RF_HZ, RF_CYCLES, end)
-    channel_i = fit_tone(time, vectors["v(out_ip)"] - vectors["v(out_in)"], IF_HZ, IF_CYCLES, end)
-    channel_q = fit_tone(time, vectors["v(out_qp)"] - vectors["v(out_qn)"], IF_HZ, IF_CYCLES, end)
-    return rf, channel_i, channel_q
 
 
 def level(time, vectors, name, at, supply):
@@ -51,8 +42,8 @@ def main():
                 raise MeasurementError(f"{name} is {seen} at {at * 1e9:.0f} ns, expected {state}: "
                                        "the test word was not applied")
 
-    rf, mission_i, mission_q = window(time, vectors, MISSION_END)
-    rf_test, test_i, test_q = window(time, vectors, TEST_END)
+    rf, mission_i, mission_q = channel_tones(time, vectors, RF_CYCLES, IF_CYCLES, MISSION_END)
+    rf_test, test_i, test_q = channel_tones(time, vectors, RF_CYCLES, IF_CYCLES, TEST_END)
     gain_i = conversion_gain_db(mission_i.amplitude, rf.amplitude)
     gain_q = conversion_gain_db(mission_q.amplitude, rf.amplitude)
     gain_test_i = conversion_gain_db(test_i.amplitude, rf_test.amplitude)
@@ -61,8 +52,7 @@ def main():
     print(f"mission gains I {gain_i:.2f} dB, Q {gain_q:.2f} dB, Q relative to I {phase:.2f} degrees")
     print(f"test-LO I gain {gain_test_i:.2f} dB, Q amplitude down {q_drop:.1f} dB")
 
-    if not quadrature_ok(phase, QUADRATURE_DEG, QUADRATURE_TOLERANCE_DEG):
-        raise MeasurementError(f"I and Q are not in quadrature: {phase:.2f} degrees")
+    require_quadrature(phase)
     if abs(gain_test_i - gain_i) > TEST_GAIN_WINDOW_DB:
         raise MeasurementError(f"test-LO I gain is {gain_test_i - gain_i:+.2f} dB from mission")
     if q_drop < Q_DROP_DB:

@@ -17,14 +17,27 @@ QUADRATURE_DEG = 90.0
 QUADRATURE_TOLERANCE_DEG = 5.0
 
 
-def tones(path):
-    time, vectors = read_wrdata(path)
+def channel_tones(time, vectors, rf_cycles, if_cycles, end):
+    """RF tone at rf_in and the differential I and Q IF tones, over whole cycles ending at end."""
     for name in ("v(rf_in)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"):
         if name not in vectors:
-            raise MeasurementError(f"{path}: no {name}")
-    rf = fit_tone(time, vectors["v(rf_in)"], RF_HZ, RF_CYCLES, END)
-    channel_i = fit_tone(time, vectors["v(out_ip)"] - vectors["v(out_in)"], IF_HZ, IF_CYCLES, END)
-    channel_q = fit_tone(time, vectors["v(out_qp)"] - vectors["v(out_qn)"], IF_HZ, IF_CYCLES, END)
+            raise MeasurementError(f"no {name} in the record")
+    rf = fit_tone(time, vectors["v(rf_in)"], RF_HZ, rf_cycles, end)
+    channel_i = fit_tone(time, vectors["v(out_ip)"] - vectors["v(out_in)"], IF_HZ, if_cycles, end)
+    channel_q = fit_tone(time, vectors["v(out_qp)"] - vectors["v(out_qn)"], IF_HZ, if_cycles, end)
+    return rf, channel_i, channel_q
+
+
+def require_quadrature(phase):
+    if not quadrature_ok(phase, QUADRATURE_DEG, QUADRATURE_TOLERANCE_DEG):
+        raise MeasurementError(
+            f"I and Q are not in quadrature: Q is {phase:.2f} degrees from I, "
+            f"expected {QUADRATURE_DEG:+.0f} within {QUADRATURE_TOLERANCE_DEG}")
+
+
+def tones(path):
+    time, vectors = read_wrdata(path)
+    rf, channel_i, channel_q = channel_tones(time, vectors, RF_CYCLES, IF_CYCLES, END)
     return (conversion_gain_db(channel_i.amplitude, rf.amplitude),
             conversion_gain_db(channel_q.amplitude, rf.amplitude),
             quadrature_deg(channel_i, channel_q))
@@ -37,10 +50,7 @@ def main():
     _, test_q, _ = tones(folder / "conv_test_q.txt")
 
     print(f"quadrature_deg = {phase:.2f}")
-    if not quadrature_ok(phase, QUADRATURE_DEG, QUADRATURE_TOLERANCE_DEG):
-        raise MeasurementError(
-            f"I and Q are not in quadrature: Q is {phase:.2f} degrees from I, "
-            f"expected {QUADRATURE_DEG:+.0f} within {QUADRATURE_TOLERANCE_DEG}")
+    require_quadrature(phase)
     print(f"gain_i_db = {gain_i:.3f}")
     print(f"gain_q_db = {gain_q:.3f}")
     print(f"test_delta_i_db = {test_i - gain_i:.3f}")
