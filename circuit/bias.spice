@@ -16,10 +16,10 @@ xmp0 vg_p vtail vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10
 + ad=2.9 as=3.48 pd=22.9 ps=27.48
 xmpr vg_p vg_p spr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74
-xrr1 vdd rr1 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-xrr2 rr1 rr2 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-xrr3 rr2 rr3 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-xrr4 rr3 spr vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+xrr1 vdd rr1 vss sky130_fd_pr__res_high_po_2p85 l=3.13
+xrr2 rr1 rr2 vss sky130_fd_pr__res_high_po_2p85 l=3.13
+xrr3 rr2 rr3 vss sky130_fd_pr__res_high_po_2p85 l=3.13
+xrr4 rr3 spr vss sky130_fd_pr__res_high_po_2p85 l=3.13
 
 * PMOS reference, one unit (20 uA)
 xmcq pg ibias dq vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1

@@ -16,10 +16,10 @@ xcg1 vg_lna vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xmp x vg_p sp vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=64
 + ad=46.4 as=47.85 pd=338.6 ps=349.2
 * Rp about 125 ohm, 0.4 V at IB, four 500 ohm units in parallel
-xrp1 vdd sp vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-xrp2 vdd sp vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-xrp3 vdd sp vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-xrp4 vdd sp vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+xrp1 vdd sp vss sky130_fd_pr__res_high_po_2p85 l=3.13
+xrp2 vdd sp vss sky130_fd_pr__res_high_po_2p85 l=3.13
+xrp3 vdd sp vss sky130_fd_pr__res_high_po_2p85 l=3.13
+xrp4 vdd sp vss sky130_fd_pr__res_high_po_2p85 l=3.13
 * gate bypass against vdd, so the bias line adds no noise in band
 xcgp vg_p vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 

@@ -22,8 +22,8 @@ xcbp lo_p cs sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcbn lo_n cs sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * loads, about 9.2 kohm for 0.3 V at ID3/2
-xrlp vdd if_p vss sky130_fd_pr__res_high_po w=0.69 l=18.5
-xrln vdd if_n vss sky130_fd_pr__res_high_po w=0.69 l=18.5
+xrlp vdd if_p vss sky130_fd_pr__res_high_po_0p69 l=18.5
+xrln vdd if_n vss sky130_fd_pr__res_high_po_0p69 l=18.5
 
 * LO ripple filter, pole near 70 MHz with RL
 xcfp if_p vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
