@@ -9,18 +9,30 @@ from .errors import MeasurementError
 
 @dataclass(frozen=True)
 class Tone:
-    """A fitted sinusoid amplitude * cos(2 pi frequency t + phase) + offset."""
+    """A fitted sinusoid amplitude * cos(2 pi frequency t + phase) + offset + slope (t - middle).
+
+    offset is the level at the middle of the fitted window, and slope is in units per second.
+    """
     frequency: float
     amplitude: float
     phase_deg: float
     offset: float
+    slope: float
+    window: float
+
+    @property
+    def drift(self):
+        """Change of the fitted level across the window, slope times window length."""
+        return self.slope * self.window
 
 
 def fit_tone(time, signal, frequency, cycles, end=None, points_per_cycle=64):
     """Fit a tone of known frequency over whole cycles ending at `end`.
 
     The record is resampled with a cubic spline onto a uniform grid, and
-    a cos + b sin + c is fitted by least squares. Phase is referred to t = 0.
+    a cos + b sin + c + d (t - middle) is fitted by least squares. The slope
+    term keeps a record that is still settling from leaking into the tone.
+    Phase is referred to t = 0.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -58,10 +70,14 @@ def fit_tone(time, signal, frequency, cycles, end=None, points_per_cycle=64):
     grid = start + (stop - start) * np.arange(points) / points
     samples = CubicSpline(time, signal)(grid)
 
+    # The ramp column runs from -1/2 to 1/2 over the window, so it is scaled like the others.
     angle = 2 * np.pi * frequency * grid
-    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(grid)])
-    (a, b, c), *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    return Tone(frequency, math.hypot(a, b), math.degrees(math.atan2(-b, a)), c)
+    window = stop - start
+    ramp = (grid - 0.5 * (start + stop)) / window
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(grid), ramp])
+    (a, b, c, d), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return Tone(frequency, math.hypot(a, b), math.degrees(math.atan2(-b, a)), float(c),
+                float(d / window), float(window))
 
 
 def conversion_gain_db(if_amplitude, rf_amplitude):

@@ -26,6 +26,42 @@ def test_amplitude_and_phase_on_uneven_grid():
     assert tone.offset == pytest.approx(0.1, abs=1e-4)
 
 
+def three_term_amplitude(time, signal, start, stop):
+    """Amplitude from the fit without a slope term, a cos + b sin + c on the raw samples."""
+    inside = (time >= start) & (time <= stop)
+    angle = 2 * np.pi * IF * time[inside]
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle)])
+    (a, b, _), *_ = np.linalg.lstsq(basis, signal[inside], rcond=None)
+    return np.hypot(a, b)
+
+
+@pytest.mark.parametrize("rise", [0.05, -0.05])
+def test_tone_over_a_ramp(rise):
+    # 0.25 cos(wt + 40 deg) riding on a ramp that moves by `rise` over the two fitted cycles
+    time = uneven_time(5)
+    start, stop = 3 / IF, 5 / IF
+    slope = rise / (stop - start)
+    signal = 0.25 * np.cos(2 * np.pi * IF * time + np.radians(40)) + 0.1 + slope * time
+
+    # Without a slope term the ramp leaks into the sine, rise / (2 pi) here
+    assert abs(three_term_amplitude(time, signal, start, stop) - 0.25) > 0.004
+
+    tone = fit_tone(time, signal, IF, cycles=2)
+    assert tone.amplitude == pytest.approx(0.25, rel=1e-4)
+    assert tone.phase_deg == pytest.approx(40, abs=0.01)
+    assert tone.offset == pytest.approx(0.1 + slope * 4 / IF, abs=1e-5)
+    assert tone.slope == pytest.approx(slope, rel=1e-3)
+    assert tone.window == pytest.approx(2 / IF)
+    assert tone.drift == pytest.approx(rise, rel=1e-3)
+
+
+def test_flat_record_has_no_drift():
+    time = uneven_time(4)
+    tone = fit_tone(time, 0.5 * np.sin(2 * np.pi * IF * time) - 0.2, IF, cycles=4)
+    assert tone.offset == pytest.approx(-0.2, abs=1e-6)
+    assert abs(tone.drift) < 1e-5
+
+
 def test_window_ending_early():
     time = uneven_time(5)
     signal = np.where(time < 3 / IF, np.cos(2 * np.pi * IF * time), 0.0)
