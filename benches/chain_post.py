@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from conv_post import channel_tones, require_quadrature
+from conv_post import channel_tones, print_offsets, require_quadrature
 from frontend_measure import (MeasurementError, conversion_gain_db, lower_gain_db, quadrature_deg,
                               read_wrdata)
 
@@ -44,6 +44,9 @@ def main():
 
     rf, mission_i, mission_q = channel_tones(time, vectors, RF_CYCLES, IF_CYCLES, MISSION_END)
     rf_test, test_i, test_q = channel_tones(time, vectors, RF_CYCLES, IF_CYCLES, TEST_END)
+    print_offsets("mission", mission_i, mission_q)
+    print_offsets("test_i", test_i, test_q)
+
     gain_i = conversion_gain_db(mission_i.amplitude, rf.amplitude)
     gain_q = conversion_gain_db(mission_q.amplitude, rf.amplitude)
     gain_test_i = conversion_gain_db(test_i.amplitude, rf_test.amplitude)

@@ -1,4 +1,4 @@
-"""Conversion gains, I/Q phase and test-mode deltas from the conv bench."""
+"""Conversion gains, I/Q phase, test-mode deltas and output offsets from the conv bench."""
 import os
 import sys
 from pathlib import Path
@@ -11,6 +11,7 @@ IF_HZ = 10e6
 END = 130e-9
 RF_CYCLES = 245
 IF_CYCLES = 1
+RECORDS = ("mission", "test_i", "test_q")
 
 # Q lags I at the LO and RF lies above the LO, so Q leads I at the outputs
 QUADRATURE_DEG = 90.0
@@ -28,6 +29,13 @@ def channel_tones(time, vectors, rf_cycles, if_cycles, end):
     return rf, channel_i, channel_q
 
 
+def print_offsets(record, channel_i, channel_q):
+    """Differential output offset at the middle of the fitted window, and its drift across it."""
+    for channel, tone in (("i", channel_i), ("q", channel_q)):
+        print(f"offset_{record}_{channel}_mv = {1e3 * tone.offset:.3f}")
+        print(f"drift_{record}_{channel}_mv = {1e3 * tone.drift:.3f}")
+
+
 def require_quadrature(phase):
     if not quadrature_ok(phase, QUADRATURE_DEG, QUADRATURE_TOLERANCE_DEG):
         raise MeasurementError(
@@ -35,20 +43,31 @@ def require_quadrature(phase):
             f"expected {QUADRATURE_DEG:+.0f} within {QUADRATURE_TOLERANCE_DEG}")
 
 
-def tones(path):
+def record_tones(path):
     time, vectors = read_wrdata(path)
-    rf, channel_i, channel_q = channel_tones(time, vectors, RF_CYCLES, IF_CYCLES, END)
+    return channel_tones(time, vectors, RF_CYCLES, IF_CYCLES, END)
+
+
+def gains(rf, channel_i, channel_q):
+    """I and Q conversion gains in dB and the phase of Q relative to I."""
     return (conversion_gain_db(channel_i.amplitude, rf.amplitude),
             conversion_gain_db(channel_q.amplitude, rf.amplitude),
             quadrature_deg(channel_i, channel_q))
 
 
+def tones(path):
+    return gains(*record_tones(path))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    gain_i, gain_q, phase = tones(folder / "conv_mission.txt")
-    test_i, _, _ = tones(folder / "conv_test_i.txt")
-    _, test_q, _ = tones(folder / "conv_test_q.txt")
+    records = {record: record_tones(folder / f"conv_{record}.txt") for record in RECORDS}
+    for record, (_, channel_i, channel_q) in records.items():
+        print_offsets(record, channel_i, channel_q)
 
+    gain_i, gain_q, phase = gains(*records["mission"])
+    test_i, _, _ = gains(*records["test_i"])
+    _, test_q, _ = gains(*records["test_q"])
     print(f"quadrature_deg = {phase:.2f}")
     require_quadrature(phase)
     print(f"gain_i_db = {gain_i:.3f}")
