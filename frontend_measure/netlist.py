@@ -7,7 +7,10 @@ finds it by its terminals. Flattening the schematic gives the same net names,
 so one selection serves both.
 """
 import fnmatch
+import os
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from .errors import MeasurementError
 
@@ -50,6 +53,21 @@ class Device:
         if not self.is_mos:
             raise MeasurementError(f"{self.instance} ({self.model}) is not a kit MOSFET")
         return f"@m.{self.instance}.m{self.model}[{quantity}]"
+
+    @property
+    def noise_pattern(self):
+        """Shell pattern of the names that ngspice's .noise gives this device's noise sources.
+
+        A kit device is a subcircuit, so its sources sit below it (m.xcore.xmixi.xsp.m...,
+        r.xcore.xmixi.xrlp.x0.rbody). A primitive is named by its kind and then its path
+        (r.xcore.xmixi.r1), or by its own name at the top level (rs).
+        """
+        escaped = [re.sub(r"([*?[])", r"[\1]", part) for part in self.path]
+        if self.model.startswith(KIT_PREFIX):
+            return "?." + ".".join(escaped) + ".*"
+        if len(self.path) == 1:
+            return escaped[0]
+        return self.path[-1][0] + "." + ".".join(escaped)
 
 
 def _logical_lines(text):
@@ -221,3 +239,71 @@ def between(devices, model, first, second):
     """Two-terminal kit devices (resistors) of a model pattern joining two nets, either way round."""
     return [device for device in devices
             if fnmatch.fnmatchcase(device.model, model) and {device.nets[0], device.nets[1]} == {first, second}]
+
+
+INCLUDE = re.compile(r"""^\s*\.inc(?:lude)?\s+['"]?([^'"\s]+)""", re.IGNORECASE)
+
+
+def _deck_files(path, root, seen=()):
+    """The text of a deck and of every file it includes, the deck first, with $ROOT given."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from error
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), text)
+    files = [(path, text)]
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            continue
+        name = Path(os.path.expandvars(match[1]))
+        if not name.is_absolute():
+            name = path.parent / name if (path.parent / name).exists() else Path(root) / name
+        if name.resolve() in seen or name.resolve() == path.resolve():
+            raise MeasurementError(f"{path} includes {name} again")
+        files += _deck_files(name, root, (*seen, path.resolve()))
+    return files
+
+
+def _top_instances(text, cell):
+    """Instances of a subcircuit placed outside any subcircuit and outside .control."""
+    found, depth, control = [], 0, False
+    for number, line in _logical_lines(text):
+        keyword = line.split()[0]
+        if keyword == ".control":
+            control = True
+        elif keyword == ".endc":
+            control = False
+        elif keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif not control and depth == 0 and keyword[0] == "x":
+            element = _element(number, line.split())
+            if element.model == cell:
+                found.append(element)
+    return found
+
+
+def bench_devices(deck, netlist, cell="core", root="."):
+    """Leaf devices of the one instance of `cell` in a bench, with nets named as in the cell.
+
+    The subcircuits come from the netlist that signoff simulates ($SIGNOFF_NETLIST)
+    and then from the deck and the files it includes. Where both define one, the
+    netlist's is kept, as ngspice keeps the first definition and signoff includes
+    its netlist ahead of the deck.
+    """
+    try:
+        subckts = parse_netlist(Path(netlist).read_text())
+    except OSError as error:
+        raise MeasurementError(f"{netlist}: {error.strerror}") from error
+    cell = cell.lower()
+    placed = []
+    for path, text in _deck_files(deck, Path(root).resolve()):
+        for name, subckt in parse_netlist(text).items():
+            subckts.setdefault(name, subckt)
+        placed += _top_instances(text, cell)
+    if len(placed) != 1:
+        raise MeasurementError(f"{deck} places {len(placed)} instances of {cell}, not one")
+    return flatten(subckts, cell, placed[0].name)
