@@ -27,8 +27,7 @@ set wr_vecnames
 op
 let tcircuit = @rs[temp]
 alter rs dtemp = 16.85 - tcircuit
-let id2_op = 1e6*@m.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-echo "operating point: ID2 $&id2_op uA, x $&v(x) V, cs $&v(xcore.xmixi.cs) V"
+echo "operating point: x $&v(x) V, cs $&v(xcore.xmixi.cs) V"
 
 * front end to the M3I drain current
 noise v(xcore.xmixi.cs) vsrc lin 1 2.44e9 2.44e9 1
@@ -38,7 +37,8 @@ wrdata noise_rf.txt all
 alter vsrc ac = 0
 alter icsi ac = 1
 ac lin 1 2.44e9 2.44e9
-wrdata z_cs.txt v(xcore.xmixi.cs)
+let z_cs = v(xcore.xmixi.cs)
+wrdata z_cs.txt z_cs
 
 * IF side, differential test current at the I mixer outputs
 alter icsi ac = 0
