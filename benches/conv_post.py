@@ -32,8 +32,9 @@ def channel_tones(time, vectors, rf_cycles, if_cycles, end):
 def print_offsets(record, channel_i, channel_q):
     """Differential output offset at the middle of the fitted window, and its drift across it."""
     for channel, tone in (("i", channel_i), ("q", channel_q)):
-        print(f"offset_{record}_{channel}_mv = {1e3 * tone.offset:.3f}")
-        print(f"drift_{record}_{channel}_mv = {1e3 * tone.drift:.3f}")
+        # adding 0.0 turns a rounded -0.0 into 0.0
+        print(f"offset_{record}_{channel}_mv = {round(1e3 * tone.offset, 3) + 0.0:.3f}")
+        print(f"drift_{record}_{channel}_mv = {round(1e3 * tone.drift, 3) + 0.0:.3f}")
 
 
 def require_quadrature(phase):
