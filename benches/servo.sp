@@ -1,4 +1,7 @@
 goalband_frontend ID2 servo, loop gain and start-up
+* Run through frontend_measure.probed_run, which sets id_m1, id_m2, id_m3i and
+* save_m2 from the devices it finds by their nets, because the transient must
+* save M2's current and the extracted core renumbers its devices.
 .include circuit/core.spice
 .include circuit/inductor_q10.spice
 .include circuit/x_tank.spice
@@ -6,7 +9,7 @@ goalband_frontend ID2 servo, loop gain and start-up
 * supplies: DC for the loop gain, a 2 us ramp in the transient
 vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 ibias 0 ibias dc 100u pwl(0 0 2u 100u)
-vpd pdsrc 0 dc 0 pwl(0 0 40u 0 40.1n 0 40.0001u 0 40.1u {vdd} 45u {vdd} 45.1u 0)
+vpd pdsrc 0 dc 0 pwl(0 0 40u 0 40.1u {vdd} 45u {vdd} 45.1u 0)
 rpd pdsrc pd 1k
 
 * antenna side
@@ -35,9 +38,9 @@ set wr_vecnames
 
 * operating point
 op
-let id2_op = 1e6*@m.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-let id1_op = 1e3*@m.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
-let id3_op = 1e6*@m.xcore.xmixi.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
+let id2_op = 1e6*$id_m2
+let id1_op = 1e3*$id_m1
+let id3_op = 1e6*$id_m3i
 set id2_value = "$&id2_op"
 echo "operating point: ID1 $&id1_op mA, ID2 $&id2_op uA, ID3 $&id3_op uA, x $&v(x) V, vg_lna $&v(vg_lna) V, vg_p $&v(vg_p) V, vtail $&v(vtail) V"
 
@@ -55,19 +58,24 @@ let dc_gain = loop_mag[0]
 echo "loop gain at 1 kHz $&dc_gain"
 
 * start-up from the supply ramp, then a power-down pulse
-save @m.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[id] v(vg_lna) v(x) v(pd)
+save $save_m2 v(vg_lna) v(x) v(pd)
 tran 5n 70u 0 20n
-let id2_tran = 1e6*@m.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+let id2_tran = 1e6*$id_m2
 meas tran id2_ramp find id2_tran at=38u
+meas tran id2_off find id2_tran at=44u
+meas tran vg_lna_off find v(vg_lna) at=44u
 meas tran id2_release find id2_tran at=68u
 echo "id2_ramp_ua = $&id2_ramp"
+echo "id2_power_down_ua = $&id2_off"
 echo "id2_release_ua = $&id2_release"
 
+* The release figure shows a restart only if pd really pulled vg_lna down.
 let target = 80
 let ok_ramp = abs(id2_ramp/target - 1) le 0.2
+let ok_off = vg_lna_off lt 0.1
 let ok_release = abs(id2_release/target - 1) le 0.2
 echo "id2_ua = $id2_value"
-if ok_ramp and ok_release
+if ok_ramp and ok_off and ok_release
   echo "phase_margin_deg = $margin_value"
 else
   echo "start-up failed: no phase margin printed"
