@@ -244,6 +244,14 @@ def between(devices, model, first, second):
 INCLUDE = re.compile(r"""^\s*\.inc(?:lude)?\s+['"]?([^'"\s]+)""", re.IGNORECASE)
 
 
+def include_path(name, folder, root):
+    """File that an .include names: as given if absolute, else beside the including file, else under root."""
+    name = Path(os.path.expandvars(re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), name)))
+    if name.is_absolute():
+        return name
+    return Path(folder) / name if (Path(folder) / name).exists() else Path(root) / name
+
+
 def _deck_files(path, root, seen=()):
     """The text of a deck and of every file it includes, the deck first, with $ROOT given."""
     path = Path(path)
@@ -257,9 +265,7 @@ def _deck_files(path, root, seen=()):
         match = INCLUDE.match(line)
         if not match:
             continue
-        name = Path(os.path.expandvars(match[1]))
-        if not name.is_absolute():
-            name = path.parent / name if (path.parent / name).exists() else Path(root) / name
+        name = include_path(match[1], path.parent, root)
         if name.resolve() in seen or name.resolve() == path.resolve():
             raise MeasurementError(f"{path} includes {name} again")
         files += _deck_files(name, root, (*seen, path.resolve()))

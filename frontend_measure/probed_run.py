@@ -1,13 +1,8 @@
-"""Runs a bench deck that probes core devices, for a signoff command bench.
+"""Runs a bench deck whose transient saves core device currents, as a signoff command bench.
 
-A transient keeps a device current only if it was saved before the run, and the
-extracted core renumbers its devices, so the names cannot be written in the deck.
-The deck refers to ngspice variables instead (save $save_m2, let id2 = $id_m2),
-which are set here from the devices found by their nets. The run deck includes
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST ahead of the bench deck, so ngspice keeps the
-netlist's cells over any copy the deck includes.
-
-    python -m frontend_measure.probed_run benches/servo.sp
+The extracted core renumbers its devices, so the deck names them through ngspice
+variables (save $save_m2, let id2 = $id_m2), which are set here from the devices
+found by their nets.
 """
 import os
 import re
@@ -18,7 +13,7 @@ from pathlib import Path
 
 from .core import probe_variables
 from .errors import MeasurementError
-from .netlist import INCLUDE, bench_devices
+from .netlist import INCLUDE, bench_devices, include_path
 
 _ERRORS = re.compile(
     r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -32,19 +27,24 @@ def _setting(name, value):
     return f"set {name} = ( {' '.join(value)} )"
 
 
-def compose(deck_text, header, netlist, variables, root):
-    """Run deck: the bench's title, the header and netlist, the variables, then the bench deck."""
+def compose(deck_text, header, netlist, variables, root, folder=None):
+    """Run deck: the bench's title, the header and netlist, the variables, then the bench deck.
+
+    The header and netlist come first, so ngspice keeps the netlist's cells over
+    any copy that the deck includes. Includes are made absolute, with folder (the
+    deck's own, by default root) tried first, because the run is in another folder.
+    """
     lines = deck_text.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise MeasurementError("the deck has no title line")
     if not any(line.strip().lower() == ".control" for line in lines):
         raise MeasurementError("the deck has no .control section")
     root = Path(root).resolve()
+    folder = root if folder is None else Path(folder).resolve()
 
     def absolute(line):
-        line = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), line)
         match = INCLUDE.match(line)
-        return f'.include "{root / match[1]}"' if match else line
+        return f'.include "{include_path(match[1], folder, root)}"' if match else line
 
     body = [absolute(line) for line in lines[1:]]
     settings = [_setting(name, value) for name, value in variables.items()]
@@ -68,7 +68,8 @@ def run(deck, folder, header, netlist, variables, root="."):
             raise MeasurementError(f"{label} {path} is not a file")
     if shutil.which("ngspice") is None:
         raise MeasurementError("ngspice is not on PATH")
-    text = compose(deck.read_text(), Path(header).resolve(), Path(netlist).resolve(), variables, root)
+    text = compose(deck.read_text(), Path(header).resolve(), Path(netlist).resolve(), variables, root,
+                   deck.parent)
     run_deck = folder / f"{deck.stem}.run.sp"
     run_deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", run_deck.name], cwd=folder, capture_output=True, text=True)

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from frontend_measure import MeasurementError
+from frontend_measure.netlist import include_path
 from frontend_measure.probed_run import compose, failures, run
 
 DECK = """divider probed through control variables
@@ -102,3 +103,11 @@ def test_run_with_missing_files_fails(bench):
     with pytest.raises(MeasurementError):
         run(folder / "absent.sp", folder / "run", folder / "header.spice", folder / "cells.spice",
             VARIABLES, folder)
+
+
+def test_include_beside_the_deck_comes_first(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "fixture.spice").write_text("* here\n")
+    assert include_path("fixture.spice", tmp_path / "benches", tmp_path) == tmp_path / "benches" / "fixture.spice"
+    assert include_path("circuit/core.spice", tmp_path / "benches", tmp_path) == tmp_path / "circuit" / "core.spice"
+    assert include_path("$ROOT/circuit/core.spice", "/elsewhere", "/project") == Path("/project/circuit/core.spice")
