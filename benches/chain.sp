@@ -15,20 +15,22 @@ cpad rf_in 0 300f
 
 * LO through 50 ohm, 2.44 GHz with 40 ps edges
 * 1207 quadrature cycles end before the register update at 495 ns; then lo_ip
-* carries the 0.6 V tone and the other pins sit at 1.0 V, as a tester would
+* carries the 0.6 V tone and the other pins sit at 1.0 V, as a tester would.
+* The step parts also start every pin at 1.0 V, so the operating point has the
+* switch replica above M2 at its running bias.
 vbip bip 0 dc 0.6
 vmip mip bip pulse(0 0.8 0 40p 40p 164.918p 409.836p 1207)
-vsip sip mip pwl(0 0 495n 0 495.04n 0.4)
+vsip sip mip pwl(0 0.4 40p 0 495n 0 495.04n 0.4)
 vtip tip sip sin(0 0.6 2.44e9 495n)
 vbin bin 0 dc 0.6
 vmin min bin pulse(0 0.8 204.918p 40p 40p 164.918p 409.836p 1207)
-vsin sin min pwl(0 0 495n 0 495.04n 0.4)
+vsin sin min pwl(0 0.4 40p 0 495n 0 495.04n 0.4)
 vbqp bqp 0 dc 0.6
 vmqp mqp bqp pulse(0 0.8 102.459p 40p 40p 164.918p 409.836p 1207)
-vsqp sqp mqp pwl(0 0 495n 0 495.04n 0.4)
+vsqp sqp mqp pwl(0 0.4 40p 0 495n 0 495.04n 0.4)
 vbqn bqn 0 dc 0.6
 vmqn mqn bqn pulse(0 0.8 307.377p 40p 40p 164.918p 409.836p 1207)
-vsqn sqn mqn pwl(0 0 495n 0 495.04n 0.4)
+vsqn sqn mqn pwl(0 0.4 40p 0 495n 0 495.04n 0.4)
 rlip tip lo_ip 50
 rlin sin lo_in 50
 rlqp sqp lo_qp 50

@@ -21,6 +21,10 @@ alter @vtip[sin] = [ 0 0.6 2.44e9 ]
 alter @vmin[pulse] = [ 1.0 1.0 0 40p 40p 164.918p 409.836p ]
 alter @vmqp[pulse] = [ 1.0 1.0 0 40p 40p 164.918p 409.836p ]
 alter @vmqn[pulse] = [ 1.0 1.0 0 40p 40p 164.918p 409.836p ]
+alter @vsip[pwl] = [ 0 0 1n 0 ]
+alter @vsin[pwl] = [ 0 0 1n 0 ]
+alter @vsqp[pwl] = [ 0 0 1n 0 ]
+alter @vsqn[pwl] = [ 0 0 1n 0 ]
 alter vmission dc = 0
 alter vtest_i dc = $&supply
 tran 11.7p 130n 0 11.7p

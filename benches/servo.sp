@@ -27,9 +27,9 @@ rlqn lo g_qn 50
 
 * loop broken at the sense input, which is 40 kohm against 1/gm2 at x
 vinj xsense x dc 0 ac 0
-xcore rf_in x vg_lna vg_p g_ip g_in g_qp g_qn if_ip if_in if_qp if_qn vdd 0 core
+xcore rf_in x vg_lna vg_p vsw g_ip g_in g_qp g_qn if_ip if_in if_qp if_qn vdd 0 core
 xtank x 0 x_tank
-xbias ibias vg_lna vg_p vtail xsense mon 0 0 0 pd vdd 0 bias
+xbias ibias vg_lna vg_p vtail xsense vsw mon 0 0 0 pd vdd 0 bias
 rmon mon 0 1meg
 
 .control

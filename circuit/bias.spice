@@ -1,5 +1,5 @@
 * bias: reference mirror, MP mirror, ID2 servo and monitor mux
-.subckt bias ibias vg_lna vg_p vtail x mon mon_x mon_g mon_t pd vdd vss
+.subckt bias ibias vg_lna vg_p vtail x vsw mon mon_x mon_g mon_t pd vdd vss
 
 * wide-swing cascode reference, 100 uA in 5 units of 2/1
 * 2.5 kohm lifts the cascode gates 0.25 V above vtail
@@ -9,58 +9,65 @@ xmcr vtail ibias d0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5
 xm0 d0 vtail vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5
 + ad=1.74 as=1.74 pd=13.74 ps=13.74
 
-* MP replica, 4 of the 64 MP fingers and 16 Rp in 4 units, fed 200 uA for IB of 3.2 mA
-* No cascode on this sink, because vg_p falls to 0.28 V at ss_cold. Its output
-* conductance lifts IB to about 3.6 mA at typical.
-xmp0 vg_p vtail vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10
-+ ad=2.9 as=3.48 pd=22.9 ps=27.48
+* MP replica, 4 of the 40 MP fingers over two of the Rp units in series, fed
+* 240 uA for IB of 2.4 mA
+* No cascode on this sink, because vg_p falls to 0.24 V at ss_cold.
+xmp0 vg_p vtail vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12
++ ad=3.48 as=4.06 pd=27.48 ps=32.06
 xmpr vg_p vg_p spr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74
-xrr1 vdd rr1 vss sky130_fd_pr__res_high_po_2p85 l=3.13
-xrr2 rr1 rr2 vss sky130_fd_pr__res_high_po_2p85 l=3.13
-xrr3 rr2 rr3 vss sky130_fd_pr__res_high_po_2p85 l=3.13
-xrr4 rr3 spr vss sky130_fd_pr__res_high_po_2p85 l=3.13
+xrr1 vdd rr1 vss sky130_fd_pr__res_high_po_2p85 l=6.05
+xrr2 rr1 spr vss sky130_fd_pr__res_high_po_2p85 l=6.05
 
 * PMOS reference, one unit (20 uA)
 xmcq pg ibias dq vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmq0 dq vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* long and wide, so the 1:4 copy for the replica adds little to ID2's spread
+xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* replica diode, one finger of M2 at ID2/4
-xmrs rep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2r rep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* replica of M2 and the switch replica above it, at the ID2 target of 80 uA
+* A full copy, because with one finger the replica's mismatch alone moved ID2 by
+* 9 % (sigma). Its cascode takes vsw, so it sits at M2's V_DS at every corner.
+xmrs rep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4
++ ad=4.64 as=6.96 pd=36.64 ps=54.96
+xmsr rep vsw drep vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
+xm2r drep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * sense low-pass, 40 kohm and 0.1 pF, 40 MHz
 xrs x xf vss sky130_fd_pr__res_high_po w=0.35 l=42.1
 xcs xf vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * level shifters, so the OTA pair sits near 1 V where an NMOS pair and its tail have room
-xmsa sa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfa vss xf sa sa sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsb sb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfb vss rep sb sb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Their offset adds straight to the servo's, so they are large: at 1 um by
+* 4 um the two followers alone moved ID2 by about 10 % (sigma).
+xmsa sa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfa vss xf sa sa sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmsb sb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfb vss rep sb sb sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * servo OTA, NMOS pair on 1.25 uA
 * x on the diode side, so a high x raises vg_lna and M1 takes more of IB
 xmot tail vtail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoa oa sa tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
+* pair and load sized for offset; the load stays small, because its gate
+* capacitance sets the mirror pole, which must stay well above the loop's 2 MHz
+xmoa oa sa tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmob vc sb tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmla oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmob vc sb tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
+xmlb vc oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmla oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlb vc oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dominant pole, 10 pF
 xcc vc vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 * 4 kohm keeps the 2 pF at M1's gate the only AC ground there

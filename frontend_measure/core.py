@@ -9,7 +9,7 @@ from .netlist import KIT_PREFIX, between, drain_sign, mosfets
 # gate nets, channel nets, and the drain net whose current is measured
 MOSFETS = {
     "m1": ({"vg_lna"}, {"x", "rf"}, "x"),
-    "m2": ({"x"}, {"x", "vss"}, "x"),
+    "m2": ({"x"}, {"xlna_dm2", "vss"}, "xlna_dm2"),
     "m3i": ({"x"}, {"xmixi_cs", "vss"}, "xmixi_cs"),
 }
 

@@ -70,7 +70,7 @@ def test_noise_patterns_reach_only_their_devices():
 
 
 @pytest.mark.parametrize("role, line", [
-    ("m2", "X1 x x vss vss"),
+    ("m2", "X1 xlna_dm2 x vss vss"),
     ("m3i", "X5 xmixi_cs x vss vss"),
 ])
 def test_missing_mirror_device_fails(role, line):

@@ -21,6 +21,7 @@ L 4 -100 -10 -80 -10 {}
 L 4 -100 10 -80 10 {}
 L 4 -100 30 -80 30 {}
 L 4 -100 50 -80 50 {}
+L 4 80 30 100 30 {}
 L 4 0 -90 0 -70 {}
 L 4 0 70 0 90 {}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=ibias dir=in}
@@ -28,6 +29,7 @@ B 5 97.5 -52.5 102.5 -47.5 {name=vg_lna dir=out}
 B 5 97.5 -32.5 102.5 -27.5 {name=vg_p dir=out}
 B 5 97.5 -12.5 102.5 -7.5 {name=vtail dir=out}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=x dir=in}
+B 5 97.5 27.5 102.5 32.5 {name=vsw dir=in}
 B 5 97.5 7.5 102.5 12.5 {name=mon dir=out}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=mon_x dir=in}
 B 5 -102.5 7.5 -97.5 12.5 {name=mon_g dir=in}
@@ -41,6 +43,7 @@ T {vg_p} 75 -36 0 1 0.2 0.2 {}
 T {vtail} 75 -16 0 1 0.2 0.2 {}
 T {x} -75 -36 0 0 0.2 0.2 {}
 T {mon} 75 4 0 1 0.2 0.2 {}
+T {vsw} 75 24 0 1 0.2 0.2 {}
 T {mon_x} -75 -16 0 0 0.2 0.2 {}
 T {mon_g} -75 4 0 0 0.2 0.2 {}
 T {mon_t} -75 24 0 0 0.2 0.2 {}

@@ -23,12 +23,14 @@ L 4 80 -40 100 -40 {}
 L 4 80 -20 100 -20 {}
 L 4 80 0 100 0 {}
 L 4 80 20 100 20 {}
+L 4 80 40 100 40 {}
 L 4 0 -100 0 -80 {}
 L 4 0 80 0 100 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=rf dir=in}
 B 5 97.5 -62.5 102.5 -57.5 {name=x dir=out}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=vg_lna dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=vg_p dir=in}
+B 5 97.5 37.5 102.5 42.5 {name=vsw dir=out}
 B 5 -102.5 -2.5 -97.5 2.5 {name=g_ip dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=g_in dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=g_qp dir=in}
@@ -51,6 +53,7 @@ T {if_ip} 75 -46 0 1 0.2 0.2 {}
 T {if_in} 75 -26 0 1 0.2 0.2 {}
 T {if_qp} 75 -6 0 1 0.2 0.2 {}
 T {if_qn} 75 14 0 1 0.2 0.2 {}
+T {vsw} 75 34 0 1 0.2 0.2 {}
 T {vdd} 4 -77 0 0 0.2 0.2 {}
 T {vss} 4 65 0 0 0.2 0.2 {}
 T {@symname} -80 84 0 0 0.3 0.3 {}
