@@ -27,8 +27,4 @@ xcgp vg_p vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * weak inversion at ID2 near 80 uA, low gm for low mirror noise, x near 0.58 V
 xm2 x x vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
-
-* wire loads, removed once drawn
-cwx x vss 10f
-cwrf rf vss 20f
 .ends lna

@@ -28,9 +28,4 @@ xrln vdd if_n vss sky130_fd_pr__res_high_po_0p69 l=18.5
 * LO ripple filter, pole near 70 MHz with RL
 xcfp if_p vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcfn if_n vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-
-* wire loads, removed once drawn
-cwcs cs vss 5f
-cwifp if_p vss 5f
-cwifn if_n vss 5f
 .ends mixer
