@@ -9,6 +9,7 @@ all: xschem cosim venv
 
 include mk/xschem.mk
 include mk/cosim.mk
+include mk/layout.mk
 
 venv: $(VENV)/.installed
 
