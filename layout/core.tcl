@@ -728,7 +728,10 @@ proc loads {side} {
         [list [expr {$cf_x + [left $top]}] [expr {$cf_n_y + [bottom $top]}] [expr {$cf_x + [right $top]}] [expr {$cf_n_y + [top $top]}]]]
 }
 
-foreach {side suffix gates} {1 q {lo_p lo_n lo_n lo_p} -1 i {lo_p lo_n lo_n lo_p}} {
+foreach {side suffix gates} {
+    1 q {lo_p lo_n lo_n lo_p}
+    -1 i {lo_p lo_n lo_n lo_p}
+} {
     lassign [switch_pair $side $gates cs_$suffix] top_a top_b
     lassign [loads $side] top_p top_n
     foreach {net r} [list g_${suffix}p $top_a g_${suffix}n $top_b if_${suffix}p $top_p if_${suffix}n $top_n] {
