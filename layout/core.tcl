@@ -179,6 +179,7 @@ proc mos_terminals {name} {
 proc strips {name} { return [get $name strips] }
 proc ring {name} { return [get $name ring] }
 
+# Gates shorter than 0.26 um get one pad each, on alternate sides
 proc pad {name finger side} {
     foreach entry [get $name pads] {
         lassign $entry k where r
@@ -186,7 +187,7 @@ proc pad {name finger side} {
             return $r
         }
     }
-    error "$name has no $side gate pad on finger $finger"
+    return {}
 }
 
 # count lanes for metal2 bars across the strips, bottom to top, in local heights
@@ -225,7 +226,10 @@ proc bar {instance nets net lane {x1 {}} {x2 {}}} {
 proc gate_bar {instance side fingers {x {}}} {
     set pads {}
     foreach finger $fingers {
-        lappend pads [at $instance [pad [lindex $instance 0] $finger $side]]
+        set r [pad [lindex $instance 0] $finger $side]
+        if {$r ne {}} {
+            lappend pads [at $instance $r]
+        }
     }
     set r [bounds $pads]
     if {$x ne {}} {
@@ -235,16 +239,30 @@ proc gate_bar {instance side fingers {x {}}} {
     return $r
 }
 
-# A dummy finger's gate pad tied to both of its strips
-proc tie_dummy {instance finger side} {
+# The gate pads of an end finger tied to its outer strip, and to the inner
+# one where a pad overhangs it
+proc tie_dummy {instance finger} {
     set name [lindex $instance 0]
-    set r [at $instance [pad $name $finger $side]]
-    set a [at $instance [lindex [strips $name] $finger]]
-    set b [at $instance [lindex [strips $name] [expr {$finger + 1}]]]
-    if {$side eq "top"} {
-        rect metal1 [left $a] [expr {[top $a] - 0.05}] [right $b] [top $r]
-    } else {
-        rect metal1 [left $a] [bottom $r] [right $b] [expr {[bottom $a] + 0.05}]
+    set outer [at $instance [lindex [strips $name] [expr {$finger == 0 ? 0 : $finger + 1}]]]
+    set inner [at $instance [lindex [strips $name] [expr {$finger == 0 ? 1 : $finger}]]]
+    foreach side {top bottom} {
+        set r [pad $name $finger $side]
+        if {$r eq {}} {
+            continue
+        }
+        set r [at $instance $r]
+        set tied [list $outer]
+        if {[right $r] > [left $inner] && [left $r] < [right $inner]} {
+            lappend tied $inner
+        }
+        foreach strip $tied {
+            if {$side eq "top"} {
+                rect metal1 [left $strip] [expr {[top $strip] - 0.05}] [right $strip] [top $r]
+            } else {
+                rect metal1 [left $strip] [bottom $r] [right $strip] [expr {[bottom $strip] + 0.05}]
+            }
+        }
+        rect metal1 [left [bounds [concat $tied [list $r]]]] [bottom $r] [right [bounds [concat $tied [list $r]]]] [top $r]
     }
 }
 
@@ -253,7 +271,7 @@ proc tie_dummy {instance finger side} {
 proc mim {cap} {
     set nx [expr {int(ceil([size $cap w] / 30.0))}]
     set ny [expr {int(ceil([size $cap l] / 30.0))}]
-    generate $cap sky130_fd_pr__cap_mim_m3_1 w [expr {[size $cap w] / $nx}] l [expr {[size $cap l] / $ny}] nx $nx ny $ny
+    generate $cap sky130_fd_pr__cap_mim_m3_1 w [expr {[size $cap w] / double($nx)}] l [expr {[size $cap l] / double($ny)}] nx $nx ny $ny
     dict set ::device($cap) tops [shapes $cap mimcapcontact]
     dict set ::device($cap) columns [shapes $cap via3]
     dict set ::device($cap) plate [bounds [shapes $cap metal3]]
@@ -399,21 +417,20 @@ set rp [place rp 0 $rp_y]
 
 # M1: rf on the even strips, which include both ends, and x on the odd ones
 set m1_nets {}
-set odd {}
-set even {}
+set m1_fingers {}
 for {set k 0} {$k <= [size m1 nf]} {incr k} {
     lappend m1_nets [expr {$k % 2 ? "x" : "rf"}]
     if {$k < [size m1 nf]} {
-        lappend [expr {$k % 2 ? "odd" : "even"}] $k
+        lappend m1_fingers $k
     }
 }
 lassign [lanes m1 2] m1_rf m1_x
 bar $m1 $m1_nets rf $m1_rf -1.5 1.5
 bar $m1 $m1_nets x $m1_x [expr {-$strap_x2}] $strap_x2
-set join_x2 [expr {[left [ring m1]] - 0.4}]
+set join_x2 [expr {min([left [ring m1]], -$strap_x2) - 0.4}]
 set join_x [expr {$join_x2 - 0.5}]
-set top_bar [gate_bar $m1 top $odd $join_x]
-set bottom_bar [gate_bar $m1 bottom $even $join_x]
+set top_bar [gate_bar $m1 top $m1_fingers $join_x]
+set bottom_bar [gate_bar $m1 bottom $m1_fingers $join_x]
 rect metal1 $join_x [bottom $bottom_bar] $join_x2 [top $top_bar]
 
 # rf: metal2 and metal3 from M1 down to the bottom edge
@@ -425,7 +442,7 @@ port rf metal3 -1.5 $cap_bottom 1.5 $rf_top
 
 # M1's gate bypass, mirrored so that its bottom plate contacts face out, and
 # its metal3 plate joined to the vss rail
-set cg1_x [expr {[left [extent m1]] - 3.0 - [right [extent cg1]]}]
+set cg1_x [expr {$join_x - 2.5 - [right [extent cg1]]}]
 set cg1 [place cg1 $cg1_x [expr {$rail_bottom - [top [get cg1 plate]]}] -1]
 join_columns $cg1
 via 1 4 [expr {$join_x + 0.06}] [expr {$m1_y - 0.4}] [expr {$join_x2 - 0.06}] [expr {$m1_y + 0.4}]
@@ -438,28 +455,34 @@ foreach unit [get cg1 tops] {
 }
 port vg_lna metal4 [expr {[right $nearest] - 1.0}] [expr {$m1_y - 0.4}] $join_x2 [expr {$m1_y + 0.4}]
 
-# Mirror row: x, cs_i, cs_q and vss lanes; the top gate bar meets the left
-# x strap and the bottom one the right strap
+# Mirror row: x, cs_i, cs_q and vss lanes. The x fingers' top gate pads drop
+# through via1 to the x lane. Where the pads alternate, the bottom ones are
+# joined to the right x strap, past the last finger, which has none there.
 set row_last [expr {$row_fingers - 1}]
-set top_x {}
-set bottom_x {}
+set x_fingers {}
+set alternate 0
 for {set k 1} {$k < $row_last} {incr k} {
-    lappend [expr {$k % 2 ? "top_x" : "bottom_x"}] $k
+    lappend x_fingers $k
+    if {[pad row $k top] eq {}} {
+        set alternate 1
+    }
 }
 lassign [lanes row 4] row_vss row_cs_q row_cs_i row_x
 bar $row $row_nets x $row_x [expr {-$strap_x2}] $strap_x2
 bar $row $row_nets cs_i $row_cs_i [expr {-$jog_x2}]
 bar $row $row_nets cs_q $row_cs_q {} $jog_x2
 bar $row $row_nets vss $row_vss
-tie_dummy $row 0 bottom
-tie_dummy $row $row_last top
-set top_bar [gate_bar $row top $top_x [expr {-$strap_x2}]]
-set bottom_bar [gate_bar $row bottom $bottom_x $strap_x2]
-rect metal1 [expr {-$strap_x2}] [bottom $top_bar] [expr {-$strap_x}] [expr {[top $top_bar] + 0.45}]
-rect metal2 [expr {-$strap_x2}] [lindex $row_x 0] [expr {-$strap_x}] [expr {[top $top_bar] + 0.45}]
-via 1 4 [expr {-$strap_x2 + 0.1}] [expr {[bottom $top_bar] + 0.06}] [expr {-$strap_x - 0.1}] [expr {[top $top_bar] + 0.39}]
-rect metal1 $strap_x [expr {[bottom $bottom_bar] - 0.45}] $strap_x2 [top $bottom_bar]
-via 1 4 [expr {$strap_x + 0.1}] [expr {[bottom $bottom_bar] - 0.39}] [expr {$strap_x2 - 0.1}] [expr {[top $bottom_bar] - 0.06}]
+tie_dummy $row 0
+tie_dummy $row $row_last
+lassign [gate_bar $row top $x_fingers] x1 y1 x2 y2
+rect metal1 $x1 $y1 $x2 [expr {$y1 + 0.26}]
+rect via1 [expr {$x1 + 0.1}] $y1 [expr {$x2 - 0.1}] [expr {$y1 + 0.26}]
+rect metal2 $x1 [lindex $row_x 0] $x2 [expr {$y1 + 0.26}]
+set bottom_bar [gate_bar $row bottom $x_fingers [expr {$alternate ? $strap_x2 : {}}]]
+if {$alternate} {
+    rect metal1 $strap_x [expr {[bottom $bottom_bar] - 0.45}] $strap_x2 [top $bottom_bar]
+    via 1 4 [expr {$strap_x + 0.1}] [expr {[bottom $bottom_bar] - 0.39}] [expr {$strap_x2 - 0.1}] [expr {[top $bottom_bar] - 0.06}]
+}
 
 # vss: metal1 between the guard rings of M1 and the row, under the metal3 rail,
 # and the row's sources down to it
@@ -597,6 +620,12 @@ proc switch_pair {side gates} {
         }
         mrect $side via1 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]
         mrect $side metal2 [expr {$x1 - 0.05}] $y1 [expr {$sw_last + ($net eq "lo_p" ? 0.85 : 1.7)}] $y2
+        # a gate long enough for pads on both sides has its other pad grown to the minimum area
+        set other [pad sw $finger [expr {$where eq "top" ? "bottom" : "top"}]]
+        if {$other ne {}} {
+            set y [expr {$where eq "top" ? [bottom $other] - 0.25 : [top $other] + 0.25}]
+            mrect $side metal1 $x1 [expr {min($y, [bottom $other])}] $x2 [expr {max($y, [top $other])}]
+        }
     }
     set outer [lindex [dict get $gate_lines lo_n] 1]
     set inner [lindex [dict get $gate_lines lo_p] 1]
@@ -690,7 +719,8 @@ foreach side {-1 1} {
 }
 
 # vg_p's bypass on the right, under the Q mixer's capacitors, clear of the vss rail's metal3
-set cgp [place cgp [expr {-$cg1_x}] [expr {$rail_bottom - 1.5 - [top [get cgp plate]]}]]
+set cgp_x [expr {max([right [extent m1]], $strap_x2) + 3.0 - [left [extent cgp]]}]
+set cgp [place cgp $cgp_x [expr {$rail_bottom - 1.5 - [top [get cgp plate]]}]]
 join_columns $cgp
 set landing {}
 foreach unit [get cgp tops] {
@@ -706,16 +736,16 @@ foreach c [get cgp columns] {
         set column $r
     }
 }
+set down [expr {$cb_b_x + [right [extent cb]] + 1.5}]
 set vdd_x [expr {[left $column] - 0.1}]
+if {$vdd_x < max($vss_x, $down + 1.5)} {
+    set vdd_x [expr {max($vss_x, $down + 1.5, [right $column] + 0.4)}]
+}
 
 # vg_p: from MP's gates along a lane under the loads, down past the Q
 # mixer's capacitors and into the bypass from above
 set lane [expr {$band_a - 0.5}]
-set down [expr {$cb_b_x + [right [extent cb]] + 1.5}]
 set over_cgp [expr {[lindex $cgp 2] + [top [extent cgp]] + 0.5}]
-if {$down + 1.0 > $vdd_x - 0.5 || [middle $landing] + 0.5 > $vdd_x - 0.5} {
-    error "no room for vg_p beside the vdd strap"
-}
 rect metal4 [expr {$gp_x + 0.05}] [expr {$lane - 0.5}] [expr {$gp_x2 - 0.05}] [expr {$mp_y + 0.4}]
 rect metal4 [expr {$gp_x + 0.05}] [expr {$lane - 0.5}] [expr {$down + 1.0}] $lane
 rect metal4 $down $over_cgp [expr {$down + 1.0}] $lane
@@ -724,7 +754,8 @@ port vg_p metal4 [expr {[middle $landing] - 0.5}] [expr {[top $landing] - 1.0}] 
 
 # vdd: the rail along the top, and a strap down the right edge to the bypass's bottom plate
 rect metal4 [expr {-$vss_x2}] $rail_vdd [expr {$vdd_x + 1.2}] [expr {$rail_vdd + 2.0}]
-rect metal4 $vdd_x [bottom $column] [expr {$vdd_x + 1.2}] $rail_vdd
+rect metal4 $vdd_x [level $column] [expr {$vdd_x + 1.2}] $rail_vdd
+rect metal4 [expr {[left $column] - 0.1}] [expr {[level $column] - 0.6}] [expr {$vdd_x + 1.2}] [expr {[level $column] + 0.6}]
 port vdd metal4 [expr {-$vss_x2}] $rail_vdd [expr {-$vss_x2 + 1.0}] [expr {$rail_vdd + 2.0}]
 
 select top cell
