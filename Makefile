@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv chain test pytest signoff clean
-all: xschem cosim venv
+all: xschem cosim venv layout
 
 include mk/xschem.mk
 include mk/cosim.mk

@@ -50,7 +50,7 @@ and the LO mux meet their limits at all of them. The noise figure (8.19 dB at
 ss_hot), the test-mode deltas at the cold corners and the chain gain at the
 cold corners do not yet, and stand in `signoff/pending` with their figures and
 reasons, together with the parts not built yet: the Verilog-A model, the
-controller's bench and flow, the core layout and the datasheet. The design
+controller's bench and flow and the datasheet. The design
 notes (`doc/design_notes.rst`) keep the failures met so far and the departures
 from the plan, and `doc/design_review.rst` the review cases and their runs.
 
@@ -77,8 +77,8 @@ word_error until the next good word.
 ## Running it
 
 The project needs the sign-off command `signoff`, which is installed on this
-machine, together with ngspice 45, Icarus Verilog, xschem and the sky130A kit
-under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off;
+machine, together with ngspice 45, Icarus Verilog, xschem, Magic and the
+sky130A kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 The main job, the whole circuit with the controller at typical (about 4 CPU
@@ -92,6 +92,8 @@ controller's co-simulation, then `signoff run` on every configuration in
 
     make test
 
+The core layout (`build/layout/core.gds`) comes from `make layout`, which
+`make all` includes, and `make layout-png` redraws `doc/core_layout.png`.
 The Python packages (numpy, scipy, scikit-rf, pytest) go into `build/venv`.
 That `.ci/run` on a clean clone took 6 min 18 s of wall time and 39.5
 CPU-minutes on 8 cores (2026-12-19), most of it in the five chain runs of about
@@ -104,6 +106,7 @@ CPU-minutes on 8 cores (2026-12-19), most of it in the five chain runs of about
 | circuit/ | one hand-written SPICE subcircuit for each block |
 | xschem/ | top-level schematic `frontend` and block symbols |
 | rtl/ | test controller and its d_cosim wrapper |
+| layout/ | Magic script that draws the core, and the script for its picture |
 | benches/ | ngspice decks and their post scripts |
 | frontend_measure/ | measurement package (tone fit, two-port, noise figure) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
