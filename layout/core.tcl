@@ -327,16 +327,18 @@ drc off
 snap internal
 load core
 
-# Mirror row: a dummy at each end, and between them two-finger units of M2,
-# M3I and M3Q, each around its own drain. The left half cycles 2 I Q, the
-# right half mirrors it with I and Q exchanged, and an odd unit count puts
-# one M2 unit in the middle: 2 I Q I Q 2 for two units each.
+# Sizes the arrangement needs
 if {[size sw nf] % 2} {
     error "an ABBA switch pair needs an even number of fingers in each switch"
 }
 if {[size m2 nf] % 2 || [size m3 nf] != [size m2 nf] || [size m3 w] != [size m2 w] || [size m3 l] != [size m2 l]} {
     error "the mirror row needs M2 and M3 of one size with an even number of fingers"
 }
+
+# Mirror row: a dummy at each end, and between them two-finger units of M2,
+# M3I and M3Q, each around its own drain. The left half cycles 2 I Q, the
+# right half mirrors it with I and Q exchanged, and an odd unit count puts
+# one M2 unit in the middle: 2 I Q I Q 2 for two units each.
 set units [expr {[size m2 nf] / 2}]
 set quota [expr {$units / 2}]
 set half {}
@@ -433,7 +435,7 @@ set top_bar [gate_bar $m1 top $m1_fingers $join_x]
 set bottom_bar [gate_bar $m1 bottom $m1_fingers $join_x]
 rect metal1 $join_x [bottom $bottom_bar] $join_x2 [top $top_bar]
 
-# rf: metal2 and metal3 from M1 down to the bottom edge
+# rf: metal2 and metal3 from M1 down to the bottom edge, between the bypasses
 set cap_bottom [expr {$rail_bottom - [top [get cg1 plate]] + [bottom [get cg1 plate]]}]
 set rf_top [expr {$m1_y + [lindex $m1_rf 1]}]
 rect metal2 -1.5 $cap_bottom 1.5 $rf_top
@@ -509,17 +511,17 @@ port x metal4 [expr {-$strap_x2}] [expr {$band_a - 1.0}] [expr {-$strap_x}] [exp
 
 # MP: x on the odd strips, sp on the even ones, gates joined at the right end
 set mp_nets {}
-set all {}
+set mp_fingers {}
 for {set k 0} {$k <= [size mp nf]} {incr k} {
     lappend mp_nets [expr {$k % 2 ? "x" : "sp"}]
     if {$k < [size mp nf]} {
-        lappend all $k
+        lappend mp_fingers $k
     }
 }
 bar $mp $mp_nets x $mp_x [expr {-$strap_x2}] $strap_x2
 bar $mp $mp_nets sp $mp_sp
-set top_bar [gate_bar $mp top $all $gp_x2]
-set bottom_bar [gate_bar $mp bottom $all $gp_x2]
+set top_bar [gate_bar $mp top $mp_fingers $gp_x2]
+set bottom_bar [gate_bar $mp bottom $mp_fingers $gp_x2]
 rect metal1 $gp_x [bottom $bottom_bar] $gp_x2 [top $top_bar]
 via 1 4 [expr {$gp_x + 0.06}] [expr {$mp_y - 0.4}] [expr {$gp_x2 - 0.06}] [expr {$mp_y + 0.4}]
 
@@ -536,15 +538,15 @@ foreach r [get rp top] {
 }
 
 # MP's well ring up to the vdd rail, either side of Rp
+if {[right [extent rp]] + 1.55 > [right [ring mp]]} {
+    error "MP is too narrow for its well contacts beside Rp"
+}
 set ring_top [expr {$mp_y + [top [ring mp]]}]
 foreach sign {-1 1} {
     set x [expr {$sign * ([right [extent rp]] + 1.25)}]
     rect metal1 [expr {$x - 0.3}] [expr {$ring_top - 0.3}] [expr {$x + 0.3}] [expr {$ring_top + 0.7}]
     via 1 4 [expr {$x - 0.2}] [expr {$ring_top + 0.2}] [expr {$x + 0.2}] [expr {$ring_top + 0.6}]
     rect metal4 [expr {$x - 0.2}] [expr {$ring_top + 0.2}] [expr {$x + 0.2}] $rail_vdd
-}
-if {[right [extent rp]] + 1.55 > [right [ring mp]]} {
-    error "MP is too narrow for its well contacts beside Rp"
 }
 
 # Mixers
