@@ -319,6 +319,23 @@ proc res_terminals {name} {
     }
 }
 
+# Strip nets that alternate, left to right, and finger numbers
+proc alternating {fingers even odd} {
+    set nets {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend nets [expr {$k % 2 ? $odd : $even}]
+    }
+    return $nets
+}
+
+proc fingers {count} {
+    set found {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend found $k
+    }
+    return $found
+}
+
 proc finger_width {device} {
     return [expr {[size $device w] / double([size $device nf])}]
 }
@@ -418,21 +435,14 @@ set mp [place mp 0 $mp_y]
 set rp [place rp 0 $rp_y]
 
 # M1: rf on the even strips, which include both ends, and x on the odd ones
-set m1_nets {}
-set m1_fingers {}
-for {set k 0} {$k <= [size m1 nf]} {incr k} {
-    lappend m1_nets [expr {$k % 2 ? "x" : "rf"}]
-    if {$k < [size m1 nf]} {
-        lappend m1_fingers $k
-    }
-}
+set m1_nets [alternating [size m1 nf] rf x]
 lassign [lanes m1 2] m1_rf m1_x
 bar $m1 $m1_nets rf $m1_rf -1.5 1.5
 bar $m1 $m1_nets x $m1_x [expr {-$strap_x2}] $strap_x2
 set join_x2 [expr {min([left [ring m1]], -$strap_x2) - 0.4}]
 set join_x [expr {$join_x2 - 0.5}]
-set top_bar [gate_bar $m1 top $m1_fingers $join_x]
-set bottom_bar [gate_bar $m1 bottom $m1_fingers $join_x]
+set top_bar [gate_bar $m1 top [fingers [size m1 nf]] $join_x]
+set bottom_bar [gate_bar $m1 bottom [fingers [size m1 nf]] $join_x]
 rect metal1 $join_x [bottom $bottom_bar] $join_x2 [top $top_bar]
 
 # rf: metal2 and metal3 from M1 down to the bottom edge, between the bypasses
@@ -461,14 +471,8 @@ port vg_lna metal4 [expr {[right $nearest] - 1.0}] [expr {$m1_y - 0.4}] $join_x2
 # through via1 to the x lane. Where the pads alternate, the bottom ones are
 # joined to the right x strap, past the last finger, which has none there.
 set row_last [expr {$row_fingers - 1}]
-set x_fingers {}
-set alternate 0
-for {set k 1} {$k < $row_last} {incr k} {
-    lappend x_fingers $k
-    if {[pad row $k top] eq {}} {
-        set alternate 1
-    }
-}
+set x_fingers [lrange [fingers $row_fingers] 1 end-1]
+set alternate [expr {[pad row 2 top] eq {}}]
 lassign [lanes row 4] row_vss row_cs_q row_cs_i row_x
 bar $row $row_nets x $row_x [expr {-$strap_x2}] $strap_x2
 bar $row $row_nets cs_i $row_cs_i [expr {-$jog_x2}]
@@ -510,18 +514,11 @@ foreach sign {-1 1} {
 port x metal4 [expr {-$strap_x2}] [expr {$band_a - 1.0}] [expr {-$strap_x}] [expr {$band_a - 0.3}]
 
 # MP: x on the odd strips, sp on the even ones, gates joined at the right end
-set mp_nets {}
-set mp_fingers {}
-for {set k 0} {$k <= [size mp nf]} {incr k} {
-    lappend mp_nets [expr {$k % 2 ? "x" : "sp"}]
-    if {$k < [size mp nf]} {
-        lappend mp_fingers $k
-    }
-}
+set mp_nets [alternating [size mp nf] sp x]
 bar $mp $mp_nets x $mp_x [expr {-$strap_x2}] $strap_x2
 bar $mp $mp_nets sp $mp_sp
-set top_bar [gate_bar $mp top $mp_fingers $gp_x2]
-set bottom_bar [gate_bar $mp bottom $mp_fingers $gp_x2]
+set top_bar [gate_bar $mp top [fingers [size mp nf]] $gp_x2]
+set bottom_bar [gate_bar $mp bottom [fingers [size mp nf]] $gp_x2]
 rect metal1 $gp_x [bottom $bottom_bar] $gp_x2 [top $top_bar]
 via 1 4 [expr {$gp_x + 0.06}] [expr {$mp_y - 0.4}] [expr {$gp_x2 - 0.06}] [expr {$mp_y + 0.4}]
 
