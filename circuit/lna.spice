@@ -34,7 +34,4 @@ xm2 dm2 x vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4
 xmc x vsw dm2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* wire loads, removed once drawn
-cwx x vss 10f
-cwrf rf vss 20f
 .ends lna
