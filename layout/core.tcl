@@ -3,16 +3,19 @@
 # Device sizes (um), as in circuit/lna.spice and circuit/mixer.spice
 set size {
     m1  {w 240 l 0.18 nf 24}
-    cg1 {w 31.6 l 31.6}
-    mp  {w 320 l 0.35 nf 64}
-    rp  {l 3.13 count 4}
+    cg1 {w 54.8 l 54.8}
+    mp  {w 200 l 0.35 nf 40}
+    rp  {l 6.05 count 5}
     cgp {w 31.6 l 31.6}
-    m2  {w 40 l 0.15 nf 4}
-    m3  {w 40 l 0.15 nf 4}
+    m2  {w 40 l 0.35 nf 4}
+    mc  {w 20 l 0.15 nf 4}
+    m3  {w 40 l 0.35 nf 4}
     sw  {w 10 l 0.15 nf 2}
-    cb  {w 7.07 l 7.07}
+    cb  {w 8.66 l 8.66}
     rl  {l 18.5}
     cf  {w 11.2 l 11.2}
+    rv  {l 20}
+    cv  {w 20 l 20}
 }
 
 set build build/layout
@@ -266,12 +269,14 @@ proc tie_dummy {instance finger} {
     }
 }
 
-# MIM capacitors, as arrays of units within the generator's 30 um limit:
-# top plate contacts, bottom plate contact columns (via3) and the metal3 plate
-proc mim {cap} {
+# MIM capacitors, as arrays of units within the generator's 30 um limit, or
+# as one of parts equal pieces: top plate contacts, bottom plate contact
+# columns (via3) and the metal3 plate
+proc mim {cap {parts 1}} {
+    set l [expr {[size $cap l] / double($parts)}]
     set nx [expr {int(ceil([size $cap w] / 30.0))}]
-    set ny [expr {int(ceil([size $cap l] / 30.0))}]
-    generate $cap sky130_fd_pr__cap_mim_m3_1 w [expr {[size $cap w] / double($nx)}] l [expr {[size $cap l] / double($ny)}] nx $nx ny $ny
+    set ny [expr {int(ceil($l / 30.0))}]
+    generate $cap sky130_fd_pr__cap_mim_m3_1 w [expr {[size $cap w] / double($nx)}] l [expr {$l / $ny}] nx $nx ny $ny
     dict set ::device($cap) tops [shapes $cap mimcapcontact]
     dict set ::device($cap) columns [shapes $cap via3]
     dict set ::device($cap) plate [bounds [shapes $cap metal3]]
@@ -369,7 +374,7 @@ for {set k 0} {[llength $half] < 3 * $units / 2} {incr k} {
 set order [concat $half [expr {$units % 2 ? "m2" : ""}] [string map {i q q i} [lreverse $half]]]
 set row_nets {vss}
 foreach unit $order {
-    lappend row_nets vss [dict get {m2 x i cs_i q cs_q} $unit]
+    lappend row_nets vss [dict get {m2 dm2 i cs_i q cs_q} $unit]
 }
 lappend row_nets vss vss
 set row_fingers [expr {[llength $row_nets] - 1}]
@@ -377,16 +382,19 @@ set row_fingers [expr {[llength $row_nets] - 1}]
 generate m1 sky130_fd_pr__nfet_01v8 w [finger_width m1] l [size m1 l] nf [size m1 nf] guard 1 viagt 100 viagb 100
 generate row sky130_fd_pr__nfet_01v8_lvt w [finger_width m2] l [size m2 l] nf $row_fingers guard 1 viagt 100 viagb 100
 generate mp sky130_fd_pr__pfet_01v8_lvt w [finger_width mp] l [size mp l] nf [size mp nf] guard 1 viagt 100
+generate mc sky130_fd_pr__nfet_01v8_lvt w [finger_width mc] l [size mc l] nf [size mc nf] guard 1 viagt 100 viagb 100
 generate sw sky130_fd_pr__nfet_01v8_lvt w [finger_width sw] l [size sw l] nf [expr {2 * [size sw nf]}] guard 1 viagl 100 viagr 100
 generate rp sky130_fd_pr__res_high_po_2p85 l [size rp l] nx [size rp count]
 generate rl sky130_fd_pr__res_high_po_0p69 l [size rl l] nx 2
+generate rv sky130_fd_pr__res_high_po_0p35 l [size rv l] nx 2
 foreach cap {cg1 cgp cb cf} {
     mim $cap
 }
-foreach mos {m1 row mp sw} {
+mim cv 2
+foreach mos {m1 row mc mp sw} {
     mos_terminals $mos
 }
-foreach res {rp rl} {
+foreach res {rp rl rv} {
     res_terminals $res
 }
 
@@ -407,12 +415,19 @@ set sw_last [expr {$sw_x + [right [lindex [strips sw] end]] + 0.1}]
 set sw_top [expr {[top [ring sw]]}]
 set gate_lines [dict create lo_p [list [expr {$sw_top + 0.38}] [expr {$sw_top + 0.88}]] \
     lo_n [list [expr {$sw_top + 1.28}] [expr {$sw_top + 1.78}]]]
-set cb_a_x [expr {$sw_last + 3.0 - [left [get cb plate]]}]
+set rv_x [expr {$sw_last + 2.0 - [left [extent rv]]}]
+set rv_y [expr {0.1 - [lindex [dict get $gate_lines lo_p] 0] - [top [lindex [get rv bottom] 0]]}]
+set vsw_y [expr {$rv_y + [level [lindex [get rv top] 0]]}]
+set cb_a_x [expr {$rv_x + [right [extent rv]] + 0.6 - [left [get cb plate]]}]
 set cb_b_x [expr {$cb_a_x + [right [get cb plate]] + 1.2 - [left [get cb plate]]}]
-# lo_n's stack beside the second capacitor keeps 1.34 um of metal3 clearance to it
+# Metal3 that is not a MIM's bottom plate keeps 1.34 um from its capm, here
+# lo_n's stack beside the second capacitor and the IF lines above vsw's
 set stack_y [expr {max([lindex [dict get $gate_lines lo_n] 0] + 0.06, [top [get cb capm]] + 1.42)}]
+set cv_x [expr {$cb_a_x + [left [get cb capm]] - [left [get cv capm]]}]
+set cv_y [expr {$stack_y + 1.86 - [bottom [get cv capm]]}]
+set mc_y [expr {[top [ring row]] + 0.4 - [bottom [ring mc]]}]
 
-set band_a [expr {max([top [extent row]] + 2.0, $stack_y + 2.66)}]
+set band_a [expr {max($mc_y + [top [extent mc]] + 2.0, $rv_y + [top [extent rv]] + 0.5, $cv_y + [top [get cv capm]] + 3.3)}]
 set rail_top [expr {min([bottom [ring row]] - 0.3, [bottom [get cb capm]] - 1.45)}]
 set rail_bottom [expr {$rail_top - 2.0}]
 set m1_y [expr {$rail_bottom - 0.3 - [top [ring m1]]}]
@@ -425,7 +440,7 @@ set rl_y [expr {$band_a - [bottom [extent rl]]}]
 set cf_x [expr {$rl_x + [right [extent rl]] + 2.0 - [left [extent cf]]}]
 set cf_p_y [expr {$band_a - [bottom [extent cf]]}]
 set cf_n_y [expr {$cf_p_y + [top [extent cf]] + 1.2 - [bottom [extent cf]]}]
-set vss_x [expr {max($cf_x + [right [extent cf]], $cb_b_x + [right [extent cb]]) + 0.6}]
+set vss_x [expr {max($cf_x + [right [extent cf]], $cb_b_x + [right [extent cb]], $cv_x + [right [extent cv]]) + 0.6}]
 set vss_x2 [expr {$vss_x + 1.5}]
 set rail_vdd [expr {max($rl_y + [top [extent rl]], $rp_y + [top [extent rp]], $cf_n_y + [top [extent cf]]) + 0.8}]
 
@@ -467,23 +482,24 @@ foreach unit [get cg1 tops] {
 }
 port vg_lna metal4 [expr {[right $nearest] - 1.0}] [expr {$m1_y - 0.4}] $join_x2 [expr {$m1_y + 0.4}]
 
-# Mirror row: x, cs_i, cs_q and vss lanes. The x fingers' top gate pads drop
-# through via1 to the x lane. Where the pads alternate, the bottom ones are
+# Mirror row: dm2, cs_i, cs_q and vss lanes. The top gate pads join a metal2
+# bar out to both x straps. Where the pads alternate, the bottom ones are
 # joined to the right x strap, past the last finger, which has none there.
 set row_last [expr {$row_fingers - 1}]
 set x_fingers [lrange [fingers $row_fingers] 1 end-1]
 set alternate [expr {[pad row 2 top] eq {}}]
-lassign [lanes row 4] row_vss row_cs_q row_cs_i row_x
-bar $row $row_nets x $row_x [expr {-$strap_x2}] $strap_x2
+lassign [lanes row 4] row_vss row_cs_q row_cs_i row_dm2
+bar $row $row_nets dm2 $row_dm2
 bar $row $row_nets cs_i $row_cs_i [expr {-$jog_x2}]
 bar $row $row_nets cs_q $row_cs_q {} $jog_x2
 bar $row $row_nets vss $row_vss
 tie_dummy $row 0
 tie_dummy $row $row_last
 lassign [gate_bar $row top $x_fingers] x1 y1 x2 y2
+set row_x [list $y1 [expr {$y1 + 0.26}]]
 rect metal1 $x1 $y1 $x2 [expr {$y1 + 0.26}]
 rect via1 [expr {$x1 + 0.1}] $y1 [expr {$x2 - 0.1}] [expr {$y1 + 0.26}]
-rect metal2 $x1 [lindex $row_x 0] $x2 [expr {$y1 + 0.26}]
+rect metal2 [expr {-$strap_x2}] $y1 $strap_x2 [expr {$y1 + 0.26}]
 set bottom_bar [gate_bar $row bottom $x_fingers [expr {$alternate ? $strap_x2 : {}}]]
 if {$alternate} {
     rect metal1 $strap_x [expr {[bottom $bottom_bar] - 0.45}] $strap_x2 [top $bottom_bar]
@@ -499,6 +515,33 @@ foreach sign {-1 1} {
     rect metal2 [expr {$sign * 0.5}] [expr {$rail_bottom + 0.5}] [expr {$sign * $bridge}] [lindex $row_vss 1]
 }
 
+# Switch replica above the row: dm2 down the axis to the row in metal3, x out
+# to both straps, and its gates joined on both sides up to the vsw line
+set mc [place mc 0 $mc_y]
+set mc_nets [alternating [size mc nf] dm2 x]
+lassign [lanes mc 2] mc_dm2 mc_x
+bar $mc $mc_nets dm2 $mc_dm2
+bar $mc $mc_nets x $mc_x [expr {-$strap_x2}] $strap_x2
+via 2 3 -0.2 [expr {[lindex $row_dm2 0] + 0.2}] 0.2 [expr {[lindex $row_dm2 1] - 0.2}]
+via 2 3 -0.2 [expr {$mc_y + [lindex $mc_dm2 0] + 0.2}] 0.2 [expr {$mc_y + [lindex $mc_dm2 1] - 0.2}]
+rect metal3 -0.26 [expr {[lindex $row_dm2 0] + 0.14}] 0.26 [expr {$mc_y + [lindex $mc_dm2 1] - 0.14}]
+set gate_x [expr {[right [ring mc]] + 0.4}]
+set gate_x2 [expr {$gate_x + 0.5}]
+foreach side {top bottom} {
+    lassign [gate_bar $mc $side [fingers [size mc nf]]] - y1 - y2
+    rect metal1 [expr {-$gate_x2}] $y1 $gate_x2 $y2
+    if {$side eq "bottom"} {
+        set gate_y $y1
+    }
+}
+set vsw_x [expr {$rv_x + ([middle [lindex [get rv top] 0]] + [middle [lindex [get rv top] 1]]) / 2.0}]
+rect metal2 [expr {-$vsw_x}] [expr {$vsw_y - 0.25}] $vsw_x [expr {$vsw_y + 0.25}]
+foreach sign {-1 1} {
+    rect metal1 [expr {$sign * $gate_x}] $gate_y [expr {$sign * $gate_x2}] [expr {$vsw_y + 0.25}]
+    rect via1 [expr {$sign * $gate_x}] [expr {$vsw_y - 0.15}] [expr {$sign * $gate_x2}] [expr {$vsw_y + 0.15}]
+}
+port vsw metal2 -0.5 [expr {$vsw_y - 0.25}] 0.5 [expr {$vsw_y + 0.25}]
+
 # x: metal4 straps either side of the row, from M1 to MP
 lassign [lanes mp 2] mp_x mp_sp
 foreach sign {-1 1} {
@@ -508,7 +551,9 @@ foreach sign {-1 1} {
     set b1 [expr {$b - $sign * 0.1}]
     rect metal4 $a [expr {$m1_y + [lindex $m1_x 0]}] $b [expr {$mp_y + [lindex $mp_x 1]}]
     via 2 4 $a1 [expr {$m1_y + [lindex $m1_x 0] + 0.1}] $b1 [expr {$m1_y + [lindex $m1_x 1] - 0.1}]
-    via 2 4 $a1 [expr {[lindex $row_x 0] + 0.1}] $b1 [expr {[lindex $row_x 1] - 0.1}]
+    rect metal2 $a [expr {[lindex $row_x 0] - 0.2}] $b [expr {[lindex $row_x 1] + 0.2}]
+    via 2 4 $a1 [expr {[lindex $row_x 0] - 0.14}] $b1 [expr {[lindex $row_x 1] + 0.14}]
+    via 2 4 $a1 [expr {$mc_y + [lindex $mc_x 0] + 0.1}] $b1 [expr {$mc_y + [lindex $mc_x 1] - 0.1}]
     via 2 4 $a1 [expr {$mp_y + [lindex $mp_x 0] + 0.1}] $b1 [expr {$mp_y + [lindex $mp_x 1] - 0.1}]
 }
 port x metal4 [expr {-$strap_x2}] [expr {$band_a - 1.0}] [expr {-$strap_x}] [expr {$band_a - 0.3}]
@@ -648,6 +693,36 @@ proc switch_pair {side gates} {
     return [list $top_a $top_b]
 }
 
+# vsw's two resistors beside one switch pair, from the bottom of its gate
+# loops, and its half of vsw's MIM above the gate capacitors
+proc common_mode {side} {
+    global sw_last gate_lines rv_x rv_y vsw_x vsw_y cv_x cv_y vss_x
+    place rv [expr {$side * $rv_x}] $rv_y $side
+    lassign [get rv bottom] inner outer
+
+    # lo_n along its line in metal2 to the inner resistor, lo_p over it in metal3 to the outer one
+    lassign [dict get $gate_lines lo_n] y1 y2
+    set x [expr {$rv_x + [middle $inner]}]
+    mrect $side metal2 [expr {$sw_last + 1.2}] [expr {-$y2}] [expr {$x + 0.2}] [expr {-$y1}]
+    mrect $side metal1 [expr {$x - 0.13}] [expr {0.04 - $y2}] [expr {$x + 0.13}] [expr {-0.04 - $y1}]
+    mrect $side via1 [expr {$x - 0.13}] [expr {0.1 - $y2}] [expr {$x + 0.13}] [expr {-0.1 - $y1}]
+    lassign [dict get $gate_lines lo_p] y1 y2
+    set x [expr {$rv_x + [middle $outer]}]
+    mvia $side 2 3 [expr {$sw_last + 0.4}] [expr {0.05 - $y2}] [expr {$sw_last + 0.8}] [expr {-0.05 - $y1}]
+    mrect $side metal3 [expr {$sw_last + 0.34}] [expr {-0.01 - $y2}] [expr {$x + 0.21}] [expr {0.01 - $y1}]
+    mvia $side 1 3 [expr {$x - 0.15}] [expr {0.05 - $y2}] [expr {$x + 0.15}] [expr {-0.05 - $y1}]
+
+    # vsw: the top ends joined, onto the line and over to the MIM's top plate
+    lassign [get rv top] inner outer
+    mrect $side metal1 [expr {$rv_x + [left $inner]}] [expr {$vsw_y - 0.3}] [expr {$rv_x + [right $outer]}] [expr {$vsw_y + 0.3}]
+    mvia $side 1 4 [expr {$vsw_x - 0.2}] [expr {$vsw_y - 0.2}] [expr {$vsw_x + 0.2}] [expr {$vsw_y + 0.2}]
+    place cv [expr {$side * $cv_x}] $cv_y $side
+    set plate [at [list cv $cv_x $cv_y 1] [lindex [get cv tops] 0]]
+    mrect $side metal4 [expr {$vsw_x - 0.26}] [expr {$vsw_y - 0.3}] [expr {[left $plate] + 1.0}] [expr {$vsw_y + 0.3}]
+    mrect $side metal4 [expr {[left $plate] + 0.4}] [expr {min($vsw_y, [level $plate])}] [expr {[left $plate] + 1.0}] [expr {max($vsw_y, [level $plate])}]
+    mrect $side metal3 [expr {$cv_x + [right [get cv plate]] - 0.5}] [expr {$cv_y - 2.0}] $vss_x [expr {$cv_y + 2.0}]
+}
+
 # One mixer's loads and IF capacitors
 proc loads {side} {
     global rl_x rl_y band_a rail_vdd cf_x cf_p_y cf_n_y sw_x sw_last vss_x
@@ -702,6 +777,7 @@ foreach {side suffix gates} {
     -1 i {lo_p lo_n lo_n lo_p}
 } {
     lassign [switch_pair $side $gates] top_a top_b
+    common_mode $side
     lassign [loads $side] top_p top_n
     foreach net [list g_${suffix}p g_${suffix}n if_${suffix}p if_${suffix}n] r [list $top_a $top_b $top_p $top_n] {
         set x [expr {$side * [middle $r]}]
@@ -735,7 +811,7 @@ foreach c [get cgp columns] {
         set column $r
     }
 }
-set down [expr {$cb_b_x + [right [extent cb]] + 1.5}]
+set down [expr {max($cb_b_x + [right [extent cb]], $cv_x + [right [extent cv]]) + 1.5}]
 set vdd_x [expr {[left $column] - 0.1}]
 if {$vdd_x < max($vss_x, $down + 1.5)} {
     set vdd_x [expr {max($vss_x, $down + 1.5, [right $column] + 0.4)}]
