@@ -13,9 +13,9 @@ rs src rf_in 50
 cpad rf_in 0 300f
 xls rf_in 0 inductor_q10
 
-xcore rf_in x vg_lna vg_p g_ip g_in g_qp g_qn if_ip if_in if_qp if_qn vdd 0 core
+xcore rf_in x vg_lna vg_p vsw g_ip g_in g_qp g_qn if_ip if_in if_qp if_qn vdd 0 core
 xtank x 0 x_tank
-xbias ibias vg_lna vg_p vtail x mon 0 0 0 pd vdd 0 bias
+xbias ibias vg_lna vg_p vtail x vsw mon 0 0 0 pd vdd 0 bias
 rpd pd 0 1k
 rmon mon 0 1meg
 
