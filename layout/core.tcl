@@ -1,6 +1,6 @@
-# Layout of core: the LNA and the I and Q mixers, from the sky130 device generators
+# Core layout, drawn from the sky130 device generators
 
-# Device sizes (um), as in circuit/lna.spice and circuit/mixer.spice
+# Device sizes in um, as in the schematic
 set size {
     m1  {w 240 l 0.18 nf 24}
     cg1 {w 54.8 l 54.8}
@@ -269,8 +269,8 @@ proc tie_dummy {instance finger} {
     }
 }
 
-# MIM capacitors, as arrays of units within the generator's 30 um limit, or
-# as one of parts equal pieces: top plate contacts, bottom plate contact
+# MIM capacitors, as arrays of units within the generator's 30 um limit or as
+# one of several equal parts: top plate contacts, bottom plate contact
 # columns (via3) and the metal3 plate
 proc mim {cap {parts 1}} {
     set l [expr {[size $cap l] / double($parts)}]
@@ -390,6 +390,7 @@ generate rv sky130_fd_pr__res_high_po_0p35 l [size rv l] nx 2
 foreach cap {cg1 cgp cb cf} {
     mim $cap
 }
+# vsw's MIM is drawn as two halves, one beside each mixer, to keep I and Q alike
 mim cv 2
 foreach mos {m1 row mc mp sw} {
     mos_terminals $mos
@@ -400,11 +401,12 @@ foreach res {rp rl rv} {
 
 # Floorplan
 #
-# The mirror row sits at the origin, with a switch pair on either side of it
-# and each pair's gate capacitors beyond. M1 lies below it across the vss
-# rail, between its own gate bypass on the left and vg_p's on the right. MP
-# and Rp lie above, between the mixers' loads and IF capacitors. The mixers
-# are drawn in the right-hand frame (Q) and mirrored for I.
+# The mirror row sits at the origin with the switch replica above it, and a
+# switch pair on either side, then vsw's two resistors and the pair's gate
+# capacitors with a half of vsw's MIM above them. M1 lies below the row across
+# the vss rail, between its own gate bypass on the left and vg_p's on the
+# right. MP and Rp lie above, between the mixers' loads and IF capacitors.
+# The mixers are drawn in the right-hand frame (Q) and mirrored for I.
 
 set strap_x [expr {[right [ring row]] + 0.3}]
 set strap_x2 [expr {$strap_x + 1.2}]
@@ -417,11 +419,12 @@ set gate_lines [dict create lo_p [list [expr {$sw_top + 0.38}] [expr {$sw_top + 
     lo_n [list [expr {$sw_top + 1.28}] [expr {$sw_top + 1.78}]]]
 set rv_x [expr {$sw_last + 2.0 - [left [extent rv]]}]
 set rv_y [expr {0.1 - [lindex [dict get $gate_lines lo_p] 0] - [top [lindex [get rv bottom] 0]]}]
+set vsw_x [expr {$rv_x + ([middle [lindex [get rv top] 0]] + [middle [lindex [get rv top] 1]]) / 2.0}]
 set vsw_y [expr {$rv_y + [level [lindex [get rv top] 0]]}]
 set cb_a_x [expr {$rv_x + [right [extent rv]] + 0.6 - [left [get cb plate]]}]
 set cb_b_x [expr {$cb_a_x + [right [get cb plate]] + 1.2 - [left [get cb plate]]}]
-# Metal3 that is not a MIM's bottom plate keeps 1.34 um from its capm, here
-# lo_n's stack beside the second capacitor and the IF lines above vsw's
+# Metal3 off a MIM's bottom plate keeps 1.34 um from its capm: lo_n's stack
+# beside the second gate capacitor, and the IF lines above vsw's MIM
 set stack_y [expr {max([lindex [dict get $gate_lines lo_n] 0] + 0.06, [top [get cb capm]] + 1.42)}]
 set cv_x [expr {$cb_a_x + [left [get cb capm]] - [left [get cv capm]]}]
 set cv_y [expr {$stack_y + 1.86 - [bottom [get cv capm]]}]
@@ -534,7 +537,6 @@ foreach side {top bottom} {
         set gate_y $y1
     }
 }
-set vsw_x [expr {$rv_x + ([middle [lindex [get rv top] 0]] + [middle [lindex [get rv top] 1]]) / 2.0}]
 rect metal2 [expr {-$vsw_x}] [expr {$vsw_y - 0.25}] $vsw_x [expr {$vsw_y + 0.25}]
 foreach sign {-1 1} {
     rect metal1 [expr {$sign * $gate_x}] $gate_y [expr {$sign * $gate_x2}] [expr {$vsw_y + 0.25}]
