@@ -446,6 +446,8 @@ set cf_n_y [expr {$cf_p_y + [top [extent cf]] + 1.2 - [bottom [extent cf]]}]
 set vss_x [expr {max($cf_x + [right [extent cf]], $cb_b_x + [right [extent cb]], $cv_x + [right [extent cv]]) + 0.6}]
 set vss_x2 [expr {$vss_x + 1.5}]
 set rail_vdd [expr {max($rl_y + [top [extent rl]], $rp_y + [top [extent rp]], $cf_n_y + [top [extent cf]]) + 0.8}]
+set bottom_edge [expr {$m1_y + [bottom [ring m1]] - 0.5}]
+set strap_top [expr {$cf_n_y + [top [extent cf]]}]
 
 set row [place row 0 0]
 set m1 [place m1 0 $m1_y]
@@ -463,27 +465,28 @@ set top_bar [gate_bar $m1 top [fingers [size m1 nf]] $join_x]
 set bottom_bar [gate_bar $m1 bottom [fingers [size m1 nf]] $join_x]
 rect metal1 $join_x [bottom $bottom_bar] $join_x2 [top $top_bar]
 
-# rf: metal2 and metal3 from M1 down to the bottom edge, between the bypasses
-set cap_bottom [expr {$rail_bottom - [top [get cg1 plate]] + [bottom [get cg1 plate]]}]
+# rf: metal2 and metal3 from M1 down to the bottom edge
 set rf_top [expr {$m1_y + [lindex $m1_rf 1]}]
-rect metal2 -1.5 $cap_bottom 1.5 $rf_top
-rect via2 -1.35 [expr {$cap_bottom + 0.15}] 1.35 [expr {$rf_top - 0.15}]
-port rf metal3 -1.5 $cap_bottom 1.5 $rf_top
+rect metal2 -1.5 $bottom_edge 1.5 $rf_top
+rect via2 -1.35 [expr {$bottom_edge + 0.15}] 1.35 [expr {$rf_top - 0.15}]
+port rf metal3 -1.5 $bottom_edge 1.5 $rf_top
 
-# M1's gate bypass, mirrored so that its bottom plate contacts face out, and
-# its metal3 plate joined to the vss rail
-set cg1_x [expr {$join_x - 2.5 - [right [extent cg1]]}]
-set cg1 [place cg1 $cg1_x [expr {$rail_bottom - [top [get cg1 plate]]}] -1]
+# M1's gate bypass on the left edge, mirrored so that its bottom plate
+# contacts face out, and vg_lna along the bottom band from M1's gates. The
+# vss strap is widened over the plate's side and above it. A 1.5 um neck of
+# it between two wide pieces of metal3 breaks Magic's met3.3c.
+set cg1 [place cg1 [expr {-$vss_x2 - [right [get cg1 plate]]}] [expr {$bottom_edge - [bottom [extent cg1]]}] -1]
 join_columns $cg1
+rect metal3 [expr {-$vss_x2 - 2.0}] [expr {[lindex $cg1 2] + [bottom [get cg1 plate]]}] [expr {-$vss_x}] $strap_top
 via 1 4 [expr {$join_x + 0.06}] [expr {$m1_y - 0.4}] [expr {$join_x2 - 0.06}] [expr {$m1_y + 0.4}]
 set nearest {}
 foreach unit [get cg1 tops] {
     set r [at $cg1 $unit]
-    if {[bottom $r] < $m1_y && [top $r] > $m1_y && ($nearest eq {} || [right $r] > [right $nearest])} {
+    if {[bottom $r] < $m1_y - 1.0 && [top $r] > $m1_y + 1.0 && ($nearest eq {} || [right $r] > [right $nearest])} {
         set nearest $r
     }
 }
-port vg_lna metal4 [expr {[right $nearest] - 1.0}] [expr {$m1_y - 0.4}] $join_x2 [expr {$m1_y + 0.4}]
+port vg_lna metal4 [expr {[right $nearest] - 1.0}] [expr {$m1_y - 1.0}] $join_x2 [expr {$m1_y + 1.0}]
 
 # Mirror row: dm2, cs_i, cs_q and vss lanes. The top gate pads join a metal2
 # bar out to both x straps. Where the pads alternate, the bottom ones are
@@ -792,20 +795,26 @@ foreach {side suffix gates} {
 # vss: the rail between M1 and the row, and straps up the outer edges
 port vss metal3 [expr {-$vss_x2}] $rail_bottom $vss_x2 $rail_top
 foreach side {-1 1} {
-    mrect $side metal3 $vss_x $rail_bottom $vss_x2 [expr {$cf_n_y + [top [extent cf]]}]
+    mrect $side metal3 $vss_x $rail_bottom $vss_x2 $strap_top
 }
 
-# vg_p's bypass on the right, under the Q mixer's capacitors, clear of the vss rail's metal3
-set cgp_x [expr {max([right [extent m1]], $strap_x2) + 3.0 - [left [extent cgp]]}]
-set cgp [place cgp $cgp_x [expr {$rail_bottom - 1.5 - [top [get cgp plate]]}]]
-join_columns $cgp
+# vg_p's bypass on the right edge, clear of the vss strap's metal3, its top
+# left unit level with the lane that brings vg_p from MP's gates under the loads
+set lane [expr {$band_a - 0.5}]
 set landing {}
 foreach unit [get cgp tops] {
-    set r [at $cgp $unit]
-    if {$landing eq {} || [top $r] > [top $landing] || ([top $r] == [top $landing] && [right $r] > [right $landing])} {
-        set landing $r
+    if {$landing eq {} || [left $unit] < [left $landing] || ([left $unit] == [left $landing] && [top $unit] > [top $landing])} {
+        set landing $unit
     }
 }
+set cgp [place cgp [expr {$vss_x2 + 1.5 - [left [get cgp plate]]}] [expr {$lane - 0.25 - [level $landing]}]]
+join_columns $cgp
+set landing [at $cgp $landing]
+rect metal4 [expr {$gp_x + 0.05}] [expr {$lane - 0.5}] [expr {$gp_x2 - 0.05}] [expr {$mp_y + 0.4}]
+rect metal4 [expr {$gp_x + 0.05}] [expr {$lane - 0.5}] [expr {[left $landing] + 1.0}] $lane
+port vg_p metal4 [expr {[left $landing] + 0.5}] [expr {$lane - 1.0}] [expr {[left $landing] + 1.5}] [expr {$lane + 0.5}]
+
+# vdd: the rail along the top, and a strap down the right edge to the bypass's bottom plate
 set column {}
 foreach c [get cgp columns] {
     set r [at $cgp $c]
@@ -813,23 +822,7 @@ foreach c [get cgp columns] {
         set column $r
     }
 }
-set down [expr {max($cb_b_x + [right [extent cb]], $cv_x + [right [extent cv]]) + 1.5}]
-set vdd_x [expr {[left $column] - 0.1}]
-if {$vdd_x < max($vss_x, $down + 1.5)} {
-    set vdd_x [expr {max($vss_x, $down + 1.5, [right $column] + 0.4)}]
-}
-
-# vg_p: from MP's gates along a lane under the loads, down past the Q
-# mixer's capacitors and into the bypass from above
-set lane [expr {$band_a - 0.5}]
-set over_cgp [expr {[lindex $cgp 2] + [top [extent cgp]] + 0.5}]
-rect metal4 [expr {$gp_x + 0.05}] [expr {$lane - 0.5}] [expr {$gp_x2 - 0.05}] [expr {$mp_y + 0.4}]
-rect metal4 [expr {$gp_x + 0.05}] [expr {$lane - 0.5}] [expr {$down + 1.0}] $lane
-rect metal4 $down $over_cgp [expr {$down + 1.0}] $lane
-rect metal4 [expr {min($down, [middle $landing] - 0.5)}] $over_cgp [expr {max($down + 1.0, [middle $landing] + 0.5)}] [expr {$over_cgp + 0.6}]
-port vg_p metal4 [expr {[middle $landing] - 0.5}] [expr {[top $landing] - 1.0}] [expr {[middle $landing] + 0.5}] [expr {$over_cgp + 0.6}]
-
-# vdd: the rail along the top, and a strap down the right edge to the bypass's bottom plate
+set vdd_x [expr {[right $column] + 0.4}]
 rect metal4 [expr {-$vss_x2}] $rail_vdd [expr {$vdd_x + 1.2}] [expr {$rail_vdd + 2.0}]
 rect metal4 $vdd_x [level $column] [expr {$vdd_x + 1.2}] $rail_vdd
 rect metal4 [expr {[left $column] - 0.1}] [expr {[level $column] - 0.6}] [expr {$vdd_x + 1.2}] [expr {[level $column] + 0.6}]
