@@ -24,7 +24,7 @@ $(CORE_GDS): layout/core.tcl mk/layout.mk
 	@grep '^core:' $(LAYOUT_DIR)/core.log
 
 layout-png: $(CORE_GDS) layout/core_png.py
-	$(PYTHON_EXE) layout/core_png.py $(CORE_GDS) $(CORE_PNG) 900
+	$(PYTHON_EXE) layout/core_png.py $(CORE_GDS) $(CORE_PNG) 1200
 
 layout-clean:
 	rm -rf $(LAYOUT_DIR)
