@@ -404,9 +404,10 @@ foreach res {rp rl rv} {
 # The mirror row sits at the origin with the switch replica above it, and a
 # switch pair on either side, then vsw's two resistors and the pair's gate
 # capacitors with a half of vsw's MIM above them. M1 lies below the row across
-# the vss rail, between its own gate bypass on the left and vg_p's on the
-# right. MP and Rp lie above, between the mixers' loads and IF capacitors.
-# The mixers are drawn in the right-hand frame (Q) and mirrored for I.
+# the vss rail, on the bottom edge. MP and Rp lie above, between the mixers'
+# loads and IF capacitors. M1's gate bypass flanks all this on the left and
+# vg_p's on the right. The mixers are drawn in the right-hand frame (Q) and
+# mirrored for I.
 
 set strap_x [expr {[right [ring row]] + 0.3}]
 set strap_x2 [expr {$strap_x + 1.2}]
@@ -473,8 +474,8 @@ port rf metal3 -1.5 $bottom_edge 1.5 $rf_top
 
 # M1's gate bypass on the left edge, mirrored so that its bottom plate
 # contacts face out, and vg_lna along the bottom band from M1's gates. The
-# vss strap is widened over the plate's side and above it. A 1.5 um neck of
-# it between two wide pieces of metal3 breaks Magic's met3.3c.
+# vss strap beside it is widened over its full height, because a 1.5 um neck
+# between two wide pieces of metal3 breaks Magic's met3.3c.
 set cg1 [place cg1 [expr {-$vss_x2 - [right [get cg1 plate]]}] [expr {$bottom_edge - [bottom [extent cg1]]}] -1]
 join_columns $cg1
 rect metal3 [expr {-$vss_x2 - 2.0}] [expr {[lindex $cg1 2] + [bottom [get cg1 plate]]}] [expr {-$vss_x}] $strap_top
