@@ -33,6 +33,7 @@ rlip lo g_ip 50
 rlin lo g_in 50
 rlqp lo g_qp 50
 rlqn lo g_qn 50
+.include benches/lo_common_mode.spice
 
 * test currents into the antenna pin and node x
 iport1 0 rf_in dc 0 ac 0

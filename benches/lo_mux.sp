@@ -14,7 +14,7 @@ rmip lev m_lo_ip 50
 rmin lev m_lo_in 50
 rmqp lev m_lo_qp 50
 rmqn lev m_lo_qn 50
-xmis m_lo_ip m_lo_in m_lo_qp m_lo_qn m_g_ip m_g_in m_g_qp m_g_qn vdd 0 0 0 vdd 0 lo_mux
+xmis m_lo_ip m_lo_in m_lo_qp m_lo_qn m_g_ip m_g_in m_g_qp m_g_qn vdd 0 0 0 m_vcm vdd 0 lo_mux
 cmip m_g_ip 0 40f
 cmin m_g_in 0 40f
 cmqp m_g_qp 0 40f
@@ -31,7 +31,7 @@ raoip ao_src o_lo_ip 50
 raoin opp o_lo_in 50
 raoqp opp o_lo_qp 50
 raoqn opp o_lo_qn 50
-xmoff o_lo_ip o_lo_in o_lo_qp o_lo_qn o_g_ip o_g_in o_g_qp o_g_qn vdd 0 0 0 vdd 0 lo_mux
+xmoff o_lo_ip o_lo_in o_lo_qp o_lo_qn o_g_ip o_g_in o_g_qp o_g_qn vdd 0 0 0 o_vcm vdd 0 lo_mux
 coip o_g_ip 0 40f
 coin o_g_in 0 40f
 coqp o_g_qp 0 40f
@@ -47,7 +47,7 @@ vaiqn opp ai_qn 0
 riin ai_in i_lo_in 50
 riqp ai_qp i_lo_qp 50
 riqn ai_qn i_lo_qn 50
-xti i_lo_ip i_lo_in i_lo_qp i_lo_qn i_g_ip i_g_in i_g_qp i_g_qn 0 vdd 0 0 vdd 0 lo_mux
+xti i_lo_ip i_lo_in i_lo_qp i_lo_qn i_g_ip i_g_in i_g_qp i_g_qn 0 vdd 0 0 i_vcm vdd 0 lo_mux
 ciip i_g_ip 0 40f
 ciin i_g_in 0 40f
 ciqp i_g_qp 0 40f
@@ -65,7 +65,7 @@ vaqqn opp aq_qn 0
 rqin aq_in q_lo_in 50
 rqqp aq_qp q_lo_qp 50
 rqqn aq_qn q_lo_qn 50
-xtq q_lo_ip q_lo_in q_lo_qp q_lo_qn q_g_ip q_g_in q_g_qp q_g_qn 0 0 vdd 0 vdd 0 lo_mux
+xtq q_lo_ip q_lo_in q_lo_qp q_lo_qn q_g_ip q_g_in q_g_qp q_g_qn 0 0 vdd 0 q_vcm vdd 0 lo_mux
 cqip q_g_ip 0 40f
 cqin q_g_in 0 40f
 cqqp q_g_qp 0 40f
@@ -82,7 +82,7 @@ vone one 0 1.0
 rlin one l_lo_in 50
 rlqp one l_lo_qp 50
 rlqn one l_lo_qn 50
-xload l_lo_ip l_lo_in l_lo_qp l_lo_qn l_g_ip l_g_in l_g_qp l_g_qn vdd 0 0 0 vdd 0 lo_mux
+xload l_lo_ip l_lo_in l_lo_qp l_lo_qn l_g_ip l_g_in l_g_qp l_g_qn vdd 0 0 0 l_vcm vdd 0 lo_mux
 clip l_g_ip 0 40f
 clin l_g_in 0 40f
 clqp l_g_qp 0 40f
@@ -93,7 +93,7 @@ rpip lev p_lo_ip 50
 rpin lev p_lo_in 50
 rpqp lev p_lo_qp 50
 rpqn lev p_lo_qn 50
-xpdm p_lo_ip p_lo_in p_lo_qp p_lo_qn p_g_ip p_g_in p_g_qp p_g_qn vdd 0 0 vdd vdd 0 lo_mux
+xpdm p_lo_ip p_lo_in p_lo_qp p_lo_qn p_g_ip p_g_in p_g_qp p_g_qn vdd 0 0 vdd p_vcm vdd 0 lo_mux
 cpip p_g_ip 0 40f
 cpin p_g_in 0 40f
 cpqp p_g_qp 0 40f
@@ -102,7 +102,7 @@ rsip lev s_lo_ip 50
 rsin lev s_lo_in 50
 rsqp lev s_lo_qp 50
 rsqn lev s_lo_qn 50
-xpdq s_lo_ip s_lo_in s_lo_qp s_lo_qn s_g_ip s_g_in s_g_qp s_g_qn 0 0 vdd vdd vdd 0 lo_mux
+xpdq s_lo_ip s_lo_in s_lo_qp s_lo_qn s_g_ip s_g_in s_g_qp s_g_qn 0 0 vdd vdd s_vcm vdd 0 lo_mux
 csip s_g_ip 0 40f
 csin s_g_in 0 40f
 csqp s_g_qp 0 40f

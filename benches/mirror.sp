@@ -13,6 +13,7 @@ rlip lo g_ip 50
 rlin lo g_in 50
 rlqp lo g_qp 50
 rlqn lo g_qn 50
+.include benches/lo_common_mode.spice
 
 rpd pd 0 1k
 

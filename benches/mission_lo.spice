@@ -28,4 +28,4 @@ rtest_i test_i_s test_i 1k
 rtest_q test_q_s test_q 1k
 rpd pd 0 1k
 
-xlomux lo_ip lo_in lo_qp lo_qn g_ip g_in g_qp g_qn mission test_i test_q pd vdd 0 lo_mux
+xlomux lo_ip lo_in lo_qp lo_qn g_ip g_in g_qp g_qn mission test_i test_q pd vsw vdd 0 lo_mux

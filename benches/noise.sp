@@ -7,6 +7,8 @@ vsrc src 0 dc 0 ac 1
 * LO gates through 50 ohm, at the common mode for the RF run
 vlop lop 0 dc 1.0
 vlon lon 0 dc 1.0
+vlo lo 0 dc 1.0
+.include benches/lo_common_mode.spice
 rlip lop g_ip 50
 rlin lon g_in 50
 rlqp lop g_qp 50

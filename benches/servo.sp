@@ -24,6 +24,7 @@ rlip lo g_ip 50
 rlin lo g_in 50
 rlqp lo g_qp 50
 rlqn lo g_qn 50
+.include benches/lo_common_mode.spice
 
 * loop broken at the sense input, which is 40 kohm against 1/gm2 at x
 vinj xsense x dc 0 ac 0

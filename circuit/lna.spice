@@ -28,10 +28,17 @@ xcgp vg_p vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * L 0.35 against drain-induced barrier lowering; weak inversion at ID2 near 80 uA
 xm2 dm2 x vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
-* replica of a switch pair at the LO common mode above M2
+* replica of a switch pair at the LO common mode (vsw) above M2
 * It holds M2's drain where the switches hold M3's, so both see the same V_DS at
 * every corner. In weak inversion a 0.3 V difference alone cost 13 % of ID3.
 xmc x vsw dm2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74
 
+
+* damper at x
+* Drain-to-source strip coupling in the drawn M1 (about 47 fF) and MP (33 fF)
+* put Rollett K below 1 from 7 to 10 GHz, where x is almost lossless. The RC
+* adds loss there and little at 2.44 GHz, for about 0.5 dB of NF at ss_hot.
+xrd x xd vss sky130_fd_pr__res_high_po_2p85 l=2.25
+xcd xd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends lna

@@ -1,6 +1,6 @@
 * LO multiplexer in front of the mixer switch gates
 
-.subckt lo_mux lo_ip lo_in lo_qp lo_qn g_ip g_in g_qp g_qn mission test_i test_q pd vdd vss
+.subckt lo_mux lo_ip lo_in lo_qp lo_qn g_ip g_in g_qp g_qn mission test_i test_q pd vcm_lo vdd vss
 
 * Mode decode
 * Priority is pd, then mission, then test_i, then test_q. The controller keeps

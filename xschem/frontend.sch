@@ -99,6 +99,7 @@ C {lab_pin.sym} -780 470 0 1 {name=l68 lab=word_error}
 C {lab_pin.sym} -880 290 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} -880 510 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 100 40 0 1 {name=l92 lab=vsw}
+C {lab_pin.sym} -320 410 0 1 {name=l94 lab=vsw}
 C {lab_pin.sym} 100 -310 0 1 {name=l93 lab=vsw}
 C {x_tank.sym} 200 200 0 0 {name=xtank}
 C {lab_pin.sym} 200 160 0 1 {name=l90 lab=x}

@@ -23,6 +23,7 @@ L 4 -100 10 -80 10 {}
 L 4 -100 30 -80 30 {}
 L 4 -100 50 -80 50 {}
 L 4 -100 70 -80 70 {}
+L 4 80 10 100 10 {}
 L 4 0 -110 0 -90 {}
 L 4 0 90 0 110 {}
 B 5 -102.5 -72.5 -97.5 -67.5 {name=lo_ip dir=in}
@@ -37,6 +38,7 @@ B 5 -102.5 7.5 -97.5 12.5 {name=mission dir=in}
 B 5 -102.5 27.5 -97.5 32.5 {name=test_i dir=in}
 B 5 -102.5 47.5 -97.5 52.5 {name=test_q dir=in}
 B 5 -102.5 67.5 -97.5 72.5 {name=pd dir=in}
+B 5 97.5 7.5 102.5 12.5 {name=vcm_lo dir=out}
 B 5 -2.5 -112.5 2.5 -107.5 {name=vdd dir=inout}
 B 5 -2.5 107.5 2.5 112.5 {name=vss dir=inout}
 T {lo_ip} -75 -76 0 0 0.2 0.2 {}
@@ -47,6 +49,7 @@ T {g_ip} 75 -76 0 1 0.2 0.2 {}
 T {g_in} 75 -56 0 1 0.2 0.2 {}
 T {g_qp} 75 -36 0 1 0.2 0.2 {}
 T {g_qn} 75 -16 0 1 0.2 0.2 {}
+T {vcm_lo} 75 4 0 1 0.2 0.2 {}
 T {mission} -75 4 0 0 0.2 0.2 {}
 T {test_i} -75 24 0 0 0.2 0.2 {}
 T {test_q} -75 44 0 0 0.2 0.2 {}
