@@ -135,13 +135,15 @@ def _element(number, tokens):
     raise MeasurementError(f"line {number}: element {name} of a kind this reader does not take")
 
 
-def flatten(subckts, top, instance, ports=None):
+def flatten(subckts, top, instance, ports=None, spice_names=False):
     """Leaf devices of subcircuit `top` placed as `instance` (the bench's name for it).
 
     Nets are named as in the top subcircuit: its ports keep their names (or
     take `ports`, the bench's nodes, in order), and inner nets of a child
-    instance are joined to it with underscores, xmixi_cs. An instance of a
-    subcircuit that is not defined must be a kit device.
+    instance are joined to it with underscores, xmixi_cs. With spice_names,
+    inner nets are named as ngspice saves them instead, with the whole path
+    and dots (xcore.xmixi.cs), so that they can be looked up in a waveform
+    file. An instance of a subcircuit that is not defined must be a kit device.
     """
     top = top.lower()
     if top not in subckts:
@@ -149,12 +151,14 @@ def flatten(subckts, top, instance, ports=None):
     if ports is not None and len(ports) != len(subckts[top].ports):
         raise MeasurementError(f"{top} has {len(subckts[top].ports)} ports, {len(ports)} given")
     outer = dict(zip(subckts[top].ports, ports if ports is not None else subckts[top].ports))
+    separator = "." if spice_names else "_"
+    prefix = instance.lower() + "." if spice_names else ""
     devices = []
-    _place(subckts, subckts[top], (instance.lower(),), outer, "", devices, set())
+    _place(subckts, subckts[top], (instance.lower(),), outer, prefix, separator, devices, set())
     return devices
 
 
-def _place(subckts, subckt, path, outer, prefix, devices, visiting):
+def _place(subckts, subckt, path, outer, prefix, separator, devices, visiting):
     if subckt.name in visiting:
         raise MeasurementError(f"subcircuit {subckt.name} contains itself")
     visiting = visiting | {subckt.name}
@@ -175,7 +179,7 @@ def _place(subckts, subckt, path, outer, prefix, devices, visiting):
                     f"{'.'.join(path + (element.name,))}: {len(nets)} nodes for "
                     f"{len(child.ports)} ports of {child.name}")
             _place(subckts, child, path + (element.name,), dict(zip(child.ports, nets)),
-                   prefix + element.name + "_", devices, visiting)
+                   prefix + element.name + separator, separator, devices, visiting)
         elif element.name[0] == "x" and not element.model.startswith(KIT_PREFIX):
             raise MeasurementError(f"{element.name} instantiates {element.model}, which is not defined")
         else:

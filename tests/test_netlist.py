@@ -48,6 +48,18 @@ def test_reversed_channel_gets_the_other_sign():
         drain_sign(first, "if_ip")
 
 
+def test_spice_names_keep_the_path():
+    netlist = parse_netlist((CASES / "netlist_schematic.spice").read_text())
+    found = flatten(netlist, "top", "xcore", ["x", "g_ip", "g_in", "g_qp", "g_qn",
+                                              "if_ip", "if_in", "if_qp", "if_qn", "vdd", "0"],
+                    spice_names=True)
+    (m3,) = mosfets(found, gate="x", channel={"xcore.xmixq.cs", "0"})
+    assert m3.nets == ("xcore.xmixq.cs", "x", "0", "0")
+    assert m3.instance == "xcore.xmixq.xm3"
+    underscored = flatten(netlist, "top", "xcore")
+    assert mosfets(underscored, gate="x", channel={"xmixq_cs", "vss"})
+
+
 def test_bench_nodes_replace_ports():
     netlist = parse_netlist((CASES / "netlist_schematic.spice").read_text())
     nodes = ["x", "lo_a", "lo_b", "out_a", "out_b", "supply", "0"]
