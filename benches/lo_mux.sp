@@ -1,156 +1,226 @@
-* lo_mux on-resistance, off paths, power-down and LO pin load
+* lo_mux on-resistance, off paths, power-down, LO pin load and device stress with the LO running
 
-* Supply and levels
 vsup vdd 0 {vdd}
+
+* Levels
 vlev lev 0 1.0
 vmid mid 0 2.0
 * opp mirrors lev about 1.0 V, so the disabled paths in the off checks see up
 * to 1.2 V at the ends of the sweep, with one side at 1.6 V.
 eopp opp mid lev 0 -1
 
-* Mission, on-resistance
-* Each switch gate takes 20 uA through its path, and the drop gives R_on.
-rmip lev m_lo_ip 50
-rmin lev m_lo_in 50
-rmqp lev m_lo_qp 50
-rmqn lev m_lo_qn 50
-xmis m_lo_ip m_lo_in m_lo_qp m_lo_qn m_g_ip m_g_in m_g_qp m_g_qn vdd 0 0 0 vdd 0 lo_mux
-cmip m_g_ip 0 40f
-cmin m_g_in 0 40f
-cmqp m_g_qp 0 40f
-cmqn m_g_qn 0 40f
-imip 0 m_g_ip 20u
-imin 0 m_g_in 20u
-imqp 0 m_g_qp 20u
-imqn 0 m_g_qn 20u
-
-* Mission, off paths
-* Every disabled path ends on lo_ip, so the lo_ip meter carries all their leakage.
-vaoip lev ao_src 0
-raoip ao_src o_lo_ip 50
-raoin opp o_lo_in 50
-raoqp opp o_lo_qp 50
-raoqn opp o_lo_qn 50
-xmoff o_lo_ip o_lo_in o_lo_qp o_lo_qn o_g_ip o_g_in o_g_qp o_g_qn vdd 0 0 0 vdd 0 lo_mux
-coip o_g_ip 0 40f
-coin o_g_in 0 40f
-coqp o_g_qp 0 40f
-coqn o_g_qn 0 40f
-
-* Test-LO I
-* The clamp currents add up to zero, so none flows in the filter resistor and
-* vcm_lo stays at the tone level. The disabled LO pins sit at opp.
-rip lev i_lo_ip 50
-vaiin opp ai_in 0
-vaiqp opp ai_qp 0
-vaiqn opp ai_qn 0
-riin ai_in i_lo_in 50
-riqp ai_qp i_lo_qp 50
-riqn ai_qn i_lo_qn 50
-xti i_lo_ip i_lo_in i_lo_qp i_lo_qn i_g_ip i_g_in i_g_qp i_g_qn 0 vdd 0 0 vdd 0 lo_mux
-ciip i_g_ip 0 40f
-ciin i_g_in 0 40f
-ciqp i_g_qp 0 40f
-ciqn i_g_qn 0 40f
-iiip 0 i_g_ip 20u
-iiin 0 i_g_in 20u
-iiqn 0 i_g_qn 20u
-iiqp i_g_qp 0 40u
-
-* Test-LO Q
-rqip lev q_lo_ip 50
-vaqin opp aq_in 0
-vaqqp opp aq_qp 0
-vaqqn opp aq_qn 0
-rqin aq_in q_lo_in 50
-rqqp aq_qp q_lo_qp 50
-rqqn aq_qn q_lo_qn 50
-xtq q_lo_ip q_lo_in q_lo_qp q_lo_qn q_g_ip q_g_in q_g_qp q_g_qn 0 0 vdd 0 vdd 0 lo_mux
-cqip q_g_ip 0 40f
-cqin q_g_in 0 40f
-cqqp q_g_qp 0 40f
-cqqn q_g_qn 0 40f
-iqqp 0 q_g_qp 20u
-iqip 0 q_g_ip 20u
-iqin 0 q_g_in 20u
-iqqn q_g_qn 0 40u
-
-* Mission, load on lo_ip at the LO
-vcl cl_src 0 dc 1.0 ac 1
-vacl cl_src l_lo_ip 0
-vone one 0 1.0
-rlin one l_lo_in 50
-rlqp one l_lo_qp 50
-rlqn one l_lo_qn 50
-xload l_lo_ip l_lo_in l_lo_qp l_lo_qn l_g_ip l_g_in l_g_qp l_g_qn vdd 0 0 0 vdd 0 lo_mux
-clip l_g_ip 0 40f
-clin l_g_in 0 40f
-clqp l_g_qp 0 40f
-clqn l_g_qn 0 40f
-
-* Power-down over mission and over test-LO Q
-rpip lev p_lo_ip 50
-rpin lev p_lo_in 50
-rpqp lev p_lo_qp 50
-rpqn lev p_lo_qn 50
-xpdm p_lo_ip p_lo_in p_lo_qp p_lo_qn p_g_ip p_g_in p_g_qp p_g_qn vdd 0 0 vdd vdd 0 lo_mux
-cpip p_g_ip 0 40f
-cpin p_g_in 0 40f
-cpqp p_g_qp 0 40f
-cpqn p_g_qn 0 40f
-rsip lev s_lo_ip 50
-rsin lev s_lo_in 50
-rsqp lev s_lo_qp 50
-rsqn lev s_lo_qn 50
-xpdq s_lo_ip s_lo_in s_lo_qp s_lo_qn s_g_ip s_g_in s_g_qp s_g_qn 0 0 vdd vdd vdd 0 lo_mux
+* Static fixture
+* One lo_mux takes the static checks in turn, so that the transients below
+* carry only one copy beside the one under the LO. Each LO pin has a branch
+* from lev and one from opp, each with a meter, and a check opens the branch
+* that it does not use. The lev meter on lo_ip also drives the AC check.
+xdut s_lo_ip s_lo_in s_lo_qp s_lo_qn s_g_ip s_g_in s_g_qp s_g_qn s_mission s_test_i s_test_q s_pd vdd 0 lo_mux
+vsmission s_mission 0 0
+vstest_i s_test_i 0 0
+vstest_q s_test_q 0 0
+vspd s_pd 0 0
+vlip ll_ip lev dc 0 ac 1
+vlin ll_in lev 0
+vlqp ll_qp lev 0
+vlqn ll_qn lev 0
+rlip ll_ip s_lo_ip 50
+rlin ll_in s_lo_in 50
+rlqp ll_qp s_lo_qp 50
+rlqn ll_qn s_lo_qn 50
+voip lo_ip_opp opp 0
+voin lo_in_opp opp 0
+voqp lo_qp_opp opp 0
+voqn lo_qn_opp opp 0
+roip lo_ip_opp s_lo_ip 1e12
+roin lo_in_opp s_lo_in 1e12
+roqp lo_qp_opp s_lo_qp 1e12
+roqn lo_qn_opp s_lo_qn 1e12
 csip s_g_ip 0 40f
 csin s_g_in 0 40f
 csqp s_g_qp 0 40f
 csqn s_g_qn 0 40f
+* Test currents into the switch gates
+isip 0 s_g_ip 0
+isin 0 s_g_in 0
+isqp 0 s_g_qp 0
+isqn 0 s_g_qn 0
+
+* LO fixture
+* The LO of mission_lo.spice, with each pulse in series with a step that
+* holds the pin at the 1.0 V common mode at the operating point and leaves
+* within the first edge. From the pulses' own low start, the switch wells
+* would drift for some 100 ns. Test modes set the steps to 0.
+vmip mip 0 pulse(0.6 1.4 0 40p 40p 164.918p 409.836p)
+vmin min 0 pulse(0.6 1.4 204.918p 40p 40p 164.918p 409.836p)
+vmqp mqp 0 pulse(0.6 1.4 102.459p 40p 40p 164.918p 409.836p)
+vmqn mqn 0 pulse(0.6 1.4 307.377p 40p 40p 164.918p 409.836p)
+vcip cip mip pulse(0.4 0 0 40p 40p 1 2)
+vcin cin min pulse(0.4 0 0 40p 40p 1 2)
+vcqp cqp mqp pulse(0.4 0 0 40p 40p 1 2)
+vcqn cqn mqn pulse(0.4 0 0 40p 40p 1 2)
+vtip tip cip sin(0 0 2.44e9)
+rtip tip lo_ip 50
+rtin cin lo_in 50
+rtqp cqp lo_qp 50
+rtqn cqn lo_qn 50
+vmission mission_s 0 dc {vdd}
+vtest_i test_i_s 0 dc 0
+vtest_q test_q_s 0 dc 0
+rmission mission_s mission 1k
+rtest_i test_i_s test_i 1k
+rtest_q test_q_s test_q 1k
+rpd pd 0 1k
+xlomux lo_ip lo_in lo_qp lo_qn g_ip g_in g_qp g_qn mission test_i test_q pd vdd 0 lo_mux
+
+* Switch gates loaded as in the receiver
+* Each carries a mixer switch and its 100 fF MIM to the common source, which
+* moves in test mode. The diode is a copy of M2 at ID2.
+ix 0 x 80u
+xm2 x x 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmixi x g_ip g_in if_ip if_in vdd 0 mixer
+xmixq x g_qp g_qn if_qp if_qn vdd 0 mixer
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let supply = @vsup[dc]
 
-* LO pin capacitance and loss to the switch gate
+* Figures and scratch values live in the constant plot, so that every sweep sees them.
+foreach name swept leak_na pd_mv r_m r_i r_q r_all r leak level c_lo_ff loss_db ac_points failures valid
+  let $name = 0
+end
+
+* LO pin capacitance and loss to the switch gate, mission
+* The lo_ip pin sits on the AC source, the other pins at 1.0 V (opp) through 50 ohm.
+alter vsmission dc = $&supply
+alter rlip = 1m
+foreach pin in qp qn
+  alter rl$pin = 1e12
+  alter ro$pin = 50
+end
 ac lin 1 2.44g 2.44g
-let c_lo_ff = imag(i(vacl)) / (2 * pi * 2.44e9) * 1e15
-let loss_db = -db(v(l_g_ip) / v(l_lo_ip))
+let c_lo_ff = -imag(i(vlip)) / (2 * pi * 2.44e9) * 1e15
+let loss_db = -db(v(s_g_ip) / v(s_lo_ip))
 let ac_points = length(frequency)
-set ac_plot = $curplot
 
+* Mission, on-resistance
+* Each switch gate takes 20 uA through its path, and the drop gives R_on.
+alter rlip = 50
+foreach pin in qp qn
+  alter rl$pin = 50
+  alter ro$pin = 1e12
+end
+foreach pin ip in qp qn
+  alter is$pin dc = 20u
+end
 dc vlev 0.4 1.6 0.02
-
-* On-resistance of every enabled path
+let swept = swept + (length(v(lev)) eq 61)
 let r_m = 0
-foreach path ip in qp qn
-  let r = vecmax((v(m_g_$path) - v(m_lo_$path)) / 20u)
+foreach pin ip in qp qn
+  let r = vecmax((v(s_g_$pin) - v(s_lo_$pin)) / 20u)
   if r gt r_m
     let r_m = r
   end
 end
 
-let r_i = vecmax((v(i_g_ip) - v(i_lo_ip)) / 20u)
-foreach path qn in
-  let r = vecmax((v(i_g_$path) - v(xti.vcm_lo)) / 20u)
+* Mission, off paths
+* Every disabled path ends on lo_ip, so the lo_ip meter carries all their leakage.
+foreach pin in qp qn
+  alter rl$pin = 1e12
+  alter ro$pin = 50
+end
+foreach pin ip in qp qn
+  alter is$pin dc = 0
+end
+dc vlev 0.4 1.6 0.02
+let swept = swept + (length(v(lev)) eq 61)
+let leak = vecmax(abs(i(vlip))) * 1e9
+if leak gt leak_na
+  let leak_na = leak
+end
+
+* Test-LO I
+* The clamp currents add up to zero, so none flows in the filter resistor and
+* vcm_lo stays at the tone level. The disabled LO pins sit at opp.
+alter vsmission dc = 0
+alter vstest_i dc = $&supply
+alter isip dc = 20u
+alter isin dc = 20u
+alter isqn dc = 20u
+alter isqp dc = -40u
+dc vlev 0.4 1.6 0.02
+let swept = swept + (length(v(lev)) eq 61)
+let r_i = vecmax((v(s_g_ip) - v(s_lo_ip)) / 20u)
+foreach pin qn in
+  let r = vecmax((v(s_g_$pin) - v(xdut.vcm_lo)) / 20u)
   if r gt r_i
     let r_i = r
   end
 end
-let r = vecmax((v(xti.vcm_lo) - v(i_g_qp)) / 40u)
+let r = vecmax((v(xdut.vcm_lo) - v(s_g_qp)) / 40u)
 if r gt r_i
   let r_i = r
 end
+foreach pin in qp qn
+  let leak = vecmax(abs(i(vo$pin))) * 1e9
+  if leak gt leak_na
+    let leak_na = leak
+  end
+end
 
-let r_q = vecmax((v(q_g_qp) - v(q_lo_ip)) / 20u)
-foreach path ip in
-  let r = vecmax((v(q_g_$path) - v(xtq.vcm_lo)) / 20u)
+* Test-LO Q
+alter vstest_i dc = 0
+alter vstest_q dc = $&supply
+alter isqp dc = 20u
+alter isqn dc = -40u
+dc vlev 0.4 1.6 0.02
+let swept = swept + (length(v(lev)) eq 61)
+let r_q = vecmax((v(s_g_qp) - v(s_lo_ip)) / 20u)
+foreach pin ip in
+  let r = vecmax((v(s_g_$pin) - v(xdut.vcm_lo)) / 20u)
   if r gt r_q
     let r_q = r
   end
 end
-let r = vecmax((v(xtq.vcm_lo) - v(q_g_qn)) / 40u)
+let r = vecmax((v(xdut.vcm_lo) - v(s_g_qn)) / 40u)
 if r gt r_q
   let r_q = r
+end
+foreach pin in qp qn
+  let leak = vecmax(abs(i(vo$pin))) * 1e9
+  if leak gt leak_na
+    let leak_na = leak
+  end
+end
+
+* Power-down over test-LO Q, then over mission
+* Every LO pin sits at lev, and the highest switch gate is kept in mV.
+foreach pin in qp qn
+  alter rl$pin = 50
+  alter ro$pin = 1e12
+end
+foreach pin ip in qp qn
+  alter is$pin dc = 0
+end
+alter vspd dc = $&supply
+dc vlev 0.4 1.6 0.02
+let swept = swept + (length(v(lev)) eq 61)
+foreach pin ip in qp qn
+  let level = vecmax(abs(v(s_g_$pin))) * 1e3
+  if level gt pd_mv
+    let pd_mv = level
+  end
+end
+alter vstest_q dc = 0
+alter vsmission dc = $&supply
+dc vlev 0.4 1.6 0.02
+let swept = swept + (length(v(lev)) eq 61)
+foreach pin ip in qp qn
+  let level = vecmax(abs(v(s_g_$pin))) * 1e3
+  if level gt pd_mv
+    let pd_mv = level
+  end
 end
 
 let r_all = r_m
@@ -161,36 +231,14 @@ if r_q gt r_all
   let r_all = r_q
 end
 
-* Disabled paths, leakage in nA
-let leak_na = 0
-foreach meter vaoip vaiin vaiqp vaiqn vaqin vaqqp vaqqn
-  let leak = vecmax(abs(i($meter))) * 1e9
-  if leak gt leak_na
-    let leak_na = leak
-  end
-end
-
-* Power-down, highest switch gate in mV
-let pd_mv = 0
-foreach node p_g_ip p_g_in p_g_qp p_g_qn s_g_ip s_g_in s_g_qp s_g_qn
-  let level = vecmax(abs(v($node))) * 1e3
-  if level gt pd_mv
-    let pd_mv = level
-  end
-end
-
 * Mode checks
 * A disabled path may pass 10 uA at 1.2 V (120 kohm, some 300 times R_on) and a
 * powered-down switch gate may sit 50 mV above vss, far below any threshold.
 let failures = (leak_na gt 1e4) + (pd_mv gt 50)
 
 * Results
-let points = length(v(lev))
-let c_lo_ff = {$ac_plot}.c_lo_ff
-let loss_db = {$ac_plot}.loss_db
-let ac_points = {$ac_plot}.ac_points
 * A sweep that stopped early or a figure out of range leaves every figure out.
-let valid = (points eq 61) & (ac_points eq 1) & (r_all gt 0) & (r_all lt 1e5)
+let valid = (swept eq 6) & (ac_points eq 1) & (r_all gt 0) & (r_all lt 1e5)
 let valid = valid & (c_lo_ff gt 0) & (c_lo_ff lt 1e4) & (loss_db gt 0)
 if valid
   echo "r_on_mission_ohm = $&r_m"
@@ -205,6 +253,33 @@ if valid
 else
   echo "lo_mux: sweep incomplete or results out of range"
 end
+
+* LO running
+* Each mode starts from its own operating point, and the last 8 ns of 16 ns
+* (some 20 LO cycles) are written for lo_mux_post.py.
+tran 10p 16n 8n 10p
+wrdata lo_mux_mission.txt all
+
+* test-LO I: one 0.6 V tone on lo_ip, the other pins held at 1.0 V
+alter @vmip[pulse] = [ 1.0 1.0 0 40p 40p 164.918p 409.836p ]
+alter @vmin[pulse] = [ 1.0 1.0 0 40p 40p 164.918p 409.836p ]
+alter @vmqp[pulse] = [ 1.0 1.0 0 40p 40p 164.918p 409.836p ]
+alter @vmqn[pulse] = [ 1.0 1.0 0 40p 40p 164.918p 409.836p ]
+alter @vcip[pulse] = [ 0 0 0 40p 40p 1 2 ]
+alter @vcin[pulse] = [ 0 0 0 40p 40p 1 2 ]
+alter @vcqp[pulse] = [ 0 0 0 40p 40p 1 2 ]
+alter @vcqn[pulse] = [ 0 0 0 40p 40p 1 2 ]
+alter @vtip[sin] = [ 0 0.6 2.44e9 ]
+alter vmission dc = 0
+alter vtest_i dc = $&supply
+tran 10p 16n 8n 10p
+wrdata lo_mux_test_i.txt all
+
+* test-LO Q
+alter vtest_i dc = 0
+alter vtest_q dc = $&supply
+tran 10p 16n 8n 10p
+wrdata lo_mux_test_q.txt all
 .endc
 
 .end

@@ -1,0 +1,64 @@
+"""Largest terminal voltage and junction forward bias on lo_mux devices with the LO running."""
+import os
+import sys
+from pathlib import Path
+
+from frontend_measure import MeasurementError, read_wrdata
+from frontend_measure.netlist import flatten, parse_netlist
+from frontend_measure.stress import (Waveforms, largest_junction_forward_bias,
+                                     largest_terminal_voltage, steady_worst)
+
+MODES = ("mission", "test_i", "test_q")
+INSTANCE = "xlomux"
+
+# The deck keeps 8 to 16 ns of each run, at steps of at most 10 ps.
+START = 8e-9
+END = 16e-9
+SLACK = 20e-12
+SETTLED_V = 5e-3
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"${name} is not set")
+    return Path(value)
+
+
+def lo_mux_devices(netlist_path):
+    """The lo_mux devices as the LO fixture places them: its nodes carry the port names, vss on ground."""
+    try:
+        text = netlist_path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{netlist_path}: {error.strerror}") from error
+    subckts = parse_netlist(text)
+    if "lo_mux" not in subckts:
+        raise MeasurementError(f"{netlist_path} holds no lo_mux")
+    nodes = ["0" if port == "vss" else port for port in subckts["lo_mux"].ports]
+    return flatten(subckts, "lo_mux", INSTANCE, nodes, spice_names=True)
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    devices = lo_mux_devices(environment("SIGNOFF_NETLIST"))
+    voltage = forward = None
+    for mode in MODES:
+        waveforms = Waveforms(*read_wrdata(folder / f"lo_mux_{mode}.txt"))
+        mode_voltage, mode_forward = (
+            steady_worst(measure, devices, waveforms, START, END, SLACK, SETTLED_V)
+            for measure in (largest_terminal_voltage, largest_junction_forward_bias))
+        print(f"lo_mux_post: {mode}, largest voltage {mode_voltage}; largest forward bias {mode_forward}")
+        if voltage is None or mode_voltage.volts > voltage.volts:
+            voltage = mode_voltage
+        if forward is None or mode_forward.volts > forward.volts:
+            forward = mode_forward
+
+    print(f"device_voltage_max_v = {voltage.volts:.4f}")
+    print(f"junction_forward_max_v = {max(forward.volts, 0.0):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as failure:
+        sys.exit(f"lo_mux_post: {failure}")
