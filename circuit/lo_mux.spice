@@ -25,33 +25,41 @@ xiet et_b et vdd vss lo_mux_inv
 xnoff eip tq off vdd vss lo_mux_nor2
 
 * LO paths
-xtip lo_ip g_ip eip eip_b vdd vss lo_mux_tg
-xtin lo_in g_in m m_b vdd vss lo_mux_tg
-xtqp lo_qp g_qp m m_b vdd vss lo_mux_tg
-xtqn lo_qn g_qn m m_b vdd vss lo_mux_tg
+xtip lo_ip g_ip eip eip_b nbias vdd vss lo_mux_tg
+xtin lo_in g_in m m_b nbias vdd vss lo_mux_tg
+xtqp lo_qp g_qp m m_b nbias vdd vss lo_mux_tg
+xtqn lo_qn g_qn m m_b nbias vdd vss lo_mux_tg
 
 * Test tone to the Q side
-xttq lo_ip g_qp tq tq_b vdd vss lo_mux_tg
+xttq lo_ip g_qp tq tq_b nbias vdd vss lo_mux_tg
 
 * Dummies
 * Always off. The test-Q switch hangs one extra gate on lo_ip and on g_qp, so
 * we give every other LO pin and switch gate one as well and the four phases
 * see the same load. The lo_qp dummy ends on g_ip because g_qp already has one.
-xdin lo_in g_in vss vdd vdd vss lo_mux_tg
-xdqp lo_qp g_ip vss vdd vdd vss lo_mux_tg
-xdqn lo_qn g_qn vss vdd vdd vss lo_mux_tg
+xdin lo_in g_in vss vdd nbias vdd vss lo_mux_tg
+xdqp lo_qp g_ip vss vdd nbias vdd vss lo_mux_tg
+xdqn lo_qn g_qn vss vdd nbias vdd vss lo_mux_tg
 
 * Common-mode clamps
-xcip vcm_lo g_ip tq tq_b vdd vss lo_mux_tg
-xcin vcm_lo g_in et et_b vdd vss lo_mux_tg
-xcqp vcm_lo g_qp ti ti_b vdd vss lo_mux_tg
-xcqn vcm_lo g_qn et et_b vdd vss lo_mux_tg
+xcip vcm_lo g_ip tq tq_b nbias vdd vss lo_mux_tg
+xcin vcm_lo g_in et et_b nbias vdd vss lo_mux_tg
+xcqp vcm_lo g_qp ti ti_b nbias vdd vss lo_mux_tg
+xcqn vcm_lo g_qn et et_b nbias vdd vss lo_mux_tg
 
 * Common-mode filter
 * The corner is near 1.8 MHz, so the 0.6 V test tone leaves well under 1 mV of
 * ripple on vcm_lo, and the MIM holds the node near 32 ohm at the LO.
 xrcm lo_ip vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=43  $ about 44 kohm, a negligible load on lo_ip
 xccm vcm_lo vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF
+
+* Well bias for the switch pfets
+* About 0.8 vdd. Lower, and the test tone's peak forward-biases the pfet
+* junctions at ss; higher, and the wells' swing at ff puts more than 2 V on
+* their junction to the substrate.
+xrb1 vdd nbias vss sky130_fd_pr__res_high_po_0p35 l=25  $ about 25 kohm, 16 uA at 1.98 V keeps the wells' settling near 30 ns
+xrb2 nbias vss vss sky130_fd_pr__res_high_po_0p35 l=100  $ about 100 kohm
+xcb nbias vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ about 0.13 pF against the wells' LO current
 
 * Pull-downs
 * Regular nfets here and in the logic are drawn at L=0.18. At L=0.15 the kit's
@@ -63,20 +71,34 @@ xpqn g_qn off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58
 
 .ends lo_mux
 
-* Transmission gate with its own gate drivers
-* The drivers are weak on purpose. At the LO the gates follow the channel, so
-* the gate capacitance barely loads the LO pin or the switch gate, and with no
-* shared gate line one LO phase cannot reach another through it. The gates then
-* swing about 0.3 V past the rails in step with the channel, so the gate to
-* channel voltage stays below its static value. A mode change takes about 10 ns.
-.subckt lo_mux_tg a b en en_b vdd vss
-xn b ng a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ low half of the swing, smaller drain on the switch gate
-xp b pg a vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9  $ lvt minimum L, alone near 1 V at ss_cold, sets about 410 ohm
-xgn ng en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ tens of kohm, see above
-xgnp ng en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ tens of kohm, see above
-xgp pg en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ tens of kohm, see above
-xgpp pg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ tens of kohm, see above
+* Transmission gate
+* The pfet's gate and n-well are fed through poly resistors, so both follow
+* the channel at the LO. Its large gate then barely loads the LO pin or the
+* switch gate, its oxide sees no more than the static gate-to-channel voltage,
+* and the swing below vss stays on the gate resistor. The well sits on deep
+* n-well (the DNW diode), and its bias keeps the drain and source junctions
+* reverse-biased. The nfet's body is the substrate, so a gate following the LO
+* above vdd would put that swing across its oxide. A MIM holds its gate at the
+* rail instead.
+.subckt lo_mux_tg a b en en_b nbias vdd vss
+xn b ng a vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74  $ low half of the swing, 14 um beside the biased pfet gives 380 ohm at ss_cold
+xp b pg a nw sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9  $ lvt minimum L, carries the path near 1 V at ss_cold
+xdn en_b ng vdd vss lo_mux_drv
+xcn ng vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF, 40 times the nfet's gate, keeps ng within 10 mV of vdd under the test tone
+xdp en pgd vdd vss lo_mux_drv
+xrg pgd pg nw sky130_fd_pr__res_high_po_0p35 l=20  $ about 20 kohm, 75 times the gate's reactance at the LO, 5 ns with it
+xrw nbias nw nw sky130_fd_pr__res_high_po_0p35 l=30  $ about 30 kohm, 45 times the well's reactance at the LO, 3 ns with it
+xdw vss nw sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60  $ pfet well and both resistors, 14 by 14 um
 .ends lo_mux_tg
+
+* Gate driver
+* Strong, so that the resistor feed and the MIM leave its output within a few
+* mV of its rail. The nfet is drawn as two fingers, because a single 4 um
+* finger sends ngspice into gmin stepping at every DC point at ff_cold.
+.subckt lo_mux_drv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ about 150 ohm on
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ balances the nfet
+.ends lo_mux_drv
 
 * Logic
 .subckt lo_mux_inv a y vdd vss
