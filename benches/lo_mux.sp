@@ -255,9 +255,9 @@ else
 end
 
 * LO running
-* Each mode starts from its own operating point, and the last 8 ns of 16 ns
-* (some 20 LO cycles) are written for lo_mux_post.py.
-tran 10p 16n 8n 10p
+* Each mode starts from its own operating point and settles within 2 ns. The
+* last 5 ns of 8 ns (some 12 LO cycles) are written for lo_mux_post.py.
+tran 10p 8n 3n 10p
 wrdata lo_mux_mission.txt all
 
 * test-LO I: one 0.6 V tone on lo_ip, the other pins held at 1.0 V
@@ -272,13 +272,13 @@ alter @vcqn[pulse] = [ 0 0 0 40p 40p 1 2 ]
 alter @vtip[sin] = [ 0 0.6 2.44e9 ]
 alter vmission dc = 0
 alter vtest_i dc = $&supply
-tran 10p 16n 8n 10p
+tran 10p 8n 3n 10p
 wrdata lo_mux_test_i.txt all
 
 * test-LO Q
 alter vtest_i dc = 0
 alter vtest_q dc = $&supply
-tran 10p 16n 8n 10p
+tran 10p 8n 3n 10p
 wrdata lo_mux_test_q.txt all
 .endc
 

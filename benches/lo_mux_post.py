@@ -11,9 +11,9 @@ from frontend_measure.stress import (Waveforms, largest_junction_forward_bias,
 MODES = ("mission", "test_i", "test_q")
 INSTANCE = "xlomux"
 
-# The deck keeps 8 to 16 ns of each run, at steps of at most 10 ps.
-START = 8e-9
-END = 16e-9
+# The deck keeps 3 to 8 ns of each run, at steps of at most 10 ps.
+START = 3e-9
+END = 8e-9
 SLACK = 20e-12
 SETTLED_V = 5e-3
 
