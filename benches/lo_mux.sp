@@ -63,13 +63,17 @@ rtip tip lo_ip 50
 rtin cin lo_in 50
 rtqp cqp lo_qp 50
 rtqn cqn lo_qn 50
+* The fixture sits in power-down through the static sweeps. Its enabled
+* switches carry no current, and at ss_hot ngspice needs hundreds of
+* iterations at every sweep point to settle them.
 vmission mission_s 0 dc {vdd}
 vtest_i test_i_s 0 dc 0
 vtest_q test_q_s 0 dc 0
+vpd pd_s 0 dc {vdd}
 rmission mission_s mission 1k
 rtest_i test_i_s test_i 1k
 rtest_q test_q_s test_q 1k
-rpd pd 0 1k
+rpd pd_s pd 1k
 xlomux lo_ip lo_in lo_qp lo_qn g_ip g_in g_qp g_qn mission test_i test_q pd vdd 0 lo_mux
 
 * Switch gates loaded as in the receiver
@@ -257,6 +261,7 @@ end
 * LO running
 * Each mode starts from its own operating point and settles within 2 ns. The
 * last 5 ns of 8 ns (some 12 LO cycles) are written for lo_mux_post.py.
+alter vpd dc = 0
 tran 10p 8n 3n 10p
 wrdata lo_mux_mission.txt all
 
