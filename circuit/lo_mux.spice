@@ -54,9 +54,9 @@ xrcm lo_ip vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=43  $ about 44 kohm, a ne
 xccm vcm_lo vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF
 
 * Well bias for the switch pfets
-* About 0.8 vdd. Lower, and the test tone's peak forward-biases the pfet
-* junctions at ss; higher, and the wells' swing at ff puts more than 2 V on
-* their junction to the substrate.
+* About 0.8 vdd. A lower bias lets the test tone's peak forward-bias the pfet
+* junctions at ss, and a higher one lets the wells' swing at ff put more than
+* 2 V on their junction to the substrate.
 xrb1 vdd nbias vss sky130_fd_pr__res_high_po_0p35 l=25  $ about 25 kohm, 16 uA at 1.98 V keeps the wells' settling near 30 ns
 xrb2 nbias vss vss sky130_fd_pr__res_high_po_0p35 l=100  $ about 100 kohm
 xcb nbias vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ about 0.13 pF against the wells' LO current
@@ -79,7 +79,7 @@ xpqn g_qn off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58
 * n-well (the DNW diode), and its bias keeps the drain and source junctions
 * reverse-biased. The nfet's body is the substrate, so a gate following the LO
 * above vdd would put that swing across its oxide. A MIM holds its gate at the
-* rail instead.
+* rail instead. A mode change takes about 4 ns.
 .subckt lo_mux_tg a b en en_b nbias vdd vss
 xn b ng a vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74  $ low half of the swing, 14 um beside the biased pfet gives 380 ohm at ss_cold
 xp b pg a nw sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9  $ lvt minimum L, carries the path near 1 V at ss_cold
@@ -87,7 +87,7 @@ xdn en_b ng vdd vss lo_mux_drv
 xcn ng vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF, 40 times the nfet's gate, keeps ng within 10 mV of vdd under the test tone
 xdp en pgd vdd vss lo_mux_drv
 xrg pgd pg nw sky130_fd_pr__res_high_po_0p35 l=20  $ about 20 kohm, 75 times the gate's reactance at the LO, 5 ns with it
-xrw nbias nw nw sky130_fd_pr__res_high_po_0p35 l=30  $ about 30 kohm, 45 times the well's reactance at the LO, 3 ns with it
+xrw nbias nw nw sky130_fd_pr__res_high_po_0p35 l=30  $ about 30 kohm, 40 times the well's reactance at the LO, 3 ns with it
 xdw vss nw sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60  $ pfet well and both resistors, 14 by 14 um
 .ends lo_mux_tg
 
