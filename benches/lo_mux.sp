@@ -74,7 +74,7 @@ rmission mission_s mission 1k
 rtest_i test_i_s test_i 1k
 rtest_q test_q_s test_q 1k
 rpd pd_s pd 1k
-xlomux lo_ip lo_in lo_qp lo_qn g_ip g_in g_qp g_qn mission test_i test_q pd vcm vdd 0 lo_mux
+xlomux lo_ip lo_in lo_qp lo_qn g_ip g_in g_qp g_qn mission test_i test_q pd vcm_lo vdd 0 lo_mux
 
 * Switch gates loaded as in the receiver
 * Each carries a mixer switch and its 150 fF MIM to the common source, which

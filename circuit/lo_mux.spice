@@ -48,9 +48,11 @@ xcqp vcm_lo g_qp ti ti_b nbias vdd vss lo_mux_tg
 xcqn vcm_lo g_qn et et_b nbias vdd vss lo_mux_tg
 
 * Common-mode filter
-* The corner is near 1.8 MHz, so the 0.6 V test tone leaves well under 1 mV of
-* ripple on vcm_lo, and the MIM holds the node near 32 ohm at the LO.
-xrcm lo_ip vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=43  $ about 44 kohm, a negligible load on lo_ip
+* vcm_lo is the clamp level in test mode and the switch replicas' gate bias in
+* every mode. The corner near 7 MHz leaves about 2 mV of test-tone ripple. With
+* 44 kohm (1.8 MHz) the clamp current's small DC part moved vcm_lo by 7 mV over
+* some 300 ns after a mode change, and the test-mode IF offset with it.
+xrcm lo_ip vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=10.5  $ about 11 kohm
 xccm vcm_lo vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF
 
 * Well bias for the switch pfets
