@@ -14,8 +14,8 @@ set size {
     cb  {w 8.66 l 8.66}
     rl  {l 18.5}
     cf  {w 11.2 l 11.2}
-    rv  {l 20}
-    cv  {w 20 l 20}
+    rd  {l 2.25}
+    cd  {w 5 l 5}
 }
 
 set build build/layout
@@ -386,28 +386,27 @@ generate mc sky130_fd_pr__nfet_01v8_lvt w [finger_width mc] l [size mc l] nf [si
 generate sw sky130_fd_pr__nfet_01v8_lvt w [finger_width sw] l [size sw l] nf [expr {2 * [size sw nf]}] guard 1 viagl 100 viagr 100
 generate rp sky130_fd_pr__res_high_po_2p85 l [size rp l] nx [size rp count]
 generate rl sky130_fd_pr__res_high_po_0p69 l [size rl l] nx 2
-generate rv sky130_fd_pr__res_high_po_0p35 l [size rv l] nx 2
-foreach cap {cg1 cgp cb cf} {
+# Rd sits between the guard rings of M1 and the row, so it needs none of its own
+generate rd sky130_fd_pr__res_high_po_2p85 l [size rd l] guard 0
+foreach cap {cg1 cgp cb cf cd} {
     mim $cap
 }
-# vsw's MIM is drawn as two halves, one beside each mixer, to keep I and Q alike
-mim cv 2
 foreach mos {m1 row mc mp sw} {
     mos_terminals $mos
 }
-foreach res {rp rl rv} {
+foreach res {rp rl rd} {
     res_terminals $res
 }
 
 # Floorplan
 #
 # The mirror row sits at the origin with the switch replica above it, and a
-# switch pair on either side, then vsw's two resistors and the pair's gate
-# capacitors with a half of vsw's MIM above them. M1 lies below the row across
-# the vss rail, on the bottom edge. MP and Rp lie above, between the mixers'
-# loads and IF capacitors. M1's gate bypass flanks all this on the left and
-# vg_p's on the right. The mixers are drawn in the right-hand frame (Q) and
-# mirrored for I.
+# switch pair on either side, then the pair's gate capacitors. M1 lies below
+# the row on the bottom edge, and between the two the damper at x sits on the
+# axis under the vss rail, whose metal3 is also the damper capacitor's bottom
+# plate. MP and Rp lie above, between the mixers' loads and IF capacitors.
+# M1's gate bypass flanks all this on the left and vg_p's on the right. The
+# mixers are drawn in the right-hand frame (Q) and mirrored for I.
 
 set strap_x [expr {[right [ring row]] + 0.3}]
 set strap_x2 [expr {$strap_x + 1.2}]
@@ -418,23 +417,28 @@ set sw_last [expr {$sw_x + [right [lindex [strips sw] end]] + 0.1}]
 set sw_top [expr {[top [ring sw]]}]
 set gate_lines [dict create lo_p [list [expr {$sw_top + 0.38}] [expr {$sw_top + 0.88}]] \
     lo_n [list [expr {$sw_top + 1.28}] [expr {$sw_top + 1.78}]]]
-set rv_x [expr {$sw_last + 2.0 - [left [extent rv]]}]
-set rv_y [expr {0.1 - [lindex [dict get $gate_lines lo_p] 0] - [top [lindex [get rv bottom] 0]]}]
-set vsw_x [expr {$rv_x + ([middle [lindex [get rv top] 0]] + [middle [lindex [get rv top] 1]]) / 2.0}]
-set vsw_y [expr {$rv_y + [level [lindex [get rv top] 0]]}]
-set cb_a_x [expr {$rv_x + [right [extent rv]] + 0.6 - [left [get cb plate]]}]
+set cb_a_x [expr {$sw_last + 2.3 - [left [get cb plate]]}]
 set cb_b_x [expr {$cb_a_x + [right [get cb plate]] + 1.2 - [left [get cb plate]]}]
 # Metal3 off a MIM's bottom plate keeps 1.34 um from its capm: lo_n's stack
-# beside the second gate capacitor, and the IF lines above vsw's MIM
+# beside the second gate capacitor, and the IF lines above the capacitors
 set stack_y [expr {max([lindex [dict get $gate_lines lo_n] 0] + 0.06, [top [get cb capm]] + 1.42)}]
-set cv_x [expr {$cb_a_x + [left [get cb capm]] - [left [get cv capm]]}]
-set cv_y [expr {$stack_y + 1.86 - [bottom [get cv capm]]}]
 set mc_y [expr {[top [ring row]] + 0.4 - [bottom [ring mc]]}]
+set vsw_y [expr {$mc_y + [top [ring mc]] + 0.5}]
 
-set band_a [expr {max($mc_y + [top [extent mc]] + 2.0, $rv_y + [top [extent rv]] + 0.5, $cv_y + [top [get cv capm]] + 3.3)}]
-set rail_top [expr {min([bottom [ring row]] - 0.3, [bottom [get cb capm]] - 1.45)}]
+# Damper: Rd's top end (xd) rises to metal4 above the capacitor, whose bottom
+# plate keeps 1.2 um from that stack's metal3 (capm.2b)
+set rd_y [expr {[bottom [ring row]] - 0.5 - [top [extent rd]]}]
+set xd_y [expr {$rd_y + [top [lindex [get rd top] 0]] - 0.5}]
+set cd_x [expr {-([left [get cd capm]] + [right [get cd capm]]) / 2.0}]
+set cd_y [expr {$xd_y - 1.46 - [top [get cd plate]]}]
+
+set band_a [expr {max($mc_y + [top [extent mc]] + 2.0, $stack_y + 2.7, [top [get cb capm]] + 3.3)}]
+set rail_top [expr {$cd_y + [top [get cd plate]]}]
 set rail_bottom [expr {$rail_top - 2.0}]
-set m1_y [expr {$rail_bottom - 0.3 - [top [ring m1]]}]
+if {$rail_top > [bottom [get cb capm]] - 1.45} {
+    error "the vss rail comes too close to the gate capacitors"
+}
+set m1_y [expr {min($rd_y + [bottom [extent rd]], $cd_y + [bottom [get cd plate]]) - 0.5 - [top [ring m1]]}]
 set mp_y [expr {$band_a - [bottom [extent mp]]}]
 set rp_y [expr {$mp_y + [top [extent mp]] + 1.0 - [bottom [extent rp]]}]
 set gp_x [expr {[right [ring mp]] + 0.4}]
@@ -444,7 +448,7 @@ set rl_y [expr {$band_a - [bottom [extent rl]]}]
 set cf_x [expr {$rl_x + [right [extent rl]] + 2.0 - [left [extent cf]]}]
 set cf_p_y [expr {$band_a - [bottom [extent cf]]}]
 set cf_n_y [expr {$cf_p_y + [top [extent cf]] + 1.2 - [bottom [extent cf]]}]
-set vss_x [expr {max($cf_x + [right [extent cf]], $cb_b_x + [right [extent cb]], $cv_x + [right [extent cv]]) + 0.6}]
+set vss_x [expr {max($cf_x + [right [extent cf]], $cb_b_x + [right [extent cb]]) + 0.6}]
 set vss_x2 [expr {$vss_x + 1.5}]
 set rail_vdd [expr {max($rl_y + [top [extent rl]], $rp_y + [top [extent rp]], $cf_n_y + [top [extent cf]]) + 0.8}]
 set bottom_edge [expr {$m1_y + [bottom [ring m1]] - 0.5}]
@@ -513,14 +517,27 @@ if {$alternate} {
     via 1 4 [expr {$strap_x + 0.1}] [expr {[bottom $bottom_bar] - 0.39}] [expr {$strap_x2 - 0.1}] [expr {[top $bottom_bar] - 0.06}]
 }
 
-# vss: metal1 between the guard rings of M1 and the row, under the metal3 rail,
-# and the row's sources down to it
+# vss: metal1 between the guard rings of M1 and the row on either side of the
+# damper, up to the metal3 rail, and the row's sources down to it
 set bridge [expr {[right [ring row]] - 0.6}]
-rect metal1 [expr {-$bridge}] [expr {$m1_y + [top [ring m1]] - 0.2}] $bridge [expr {[bottom [ring row]] + 0.2}]
-via 1 3 [expr {-$bridge + 0.1}] [expr {$rail_bottom + 0.5}] [expr {$bridge - 0.1}] [expr {$rail_top - 0.5}]
+set bridge_in [expr {[right [lindex [get rd top] 0]] + 0.4}]
+set rail_via [expr {max($bridge_in, $cd_x + [right [get cd capm]] + 0.4)}]
 foreach sign {-1 1} {
-    rect metal2 [expr {$sign * 0.5}] [expr {$rail_bottom + 0.5}] [expr {$sign * $bridge}] [lindex $row_vss 1]
+    rect metal1 [expr {$sign * $bridge_in}] [expr {$m1_y + [top [ring m1]] - 0.2}] [expr {$sign * $bridge}] [expr {[bottom [ring row]] + 0.2}]
+    via 1 3 [expr {$sign * $rail_via}] [expr {$rail_bottom + 0.5}] [expr {$sign * ($bridge - 0.1)}] [expr {$rail_top - 0.5}]
+    rect metal2 [expr {$sign * 0.6}] [expr {$rail_bottom + 0.5}] [expr {$sign * $bridge}] [lindex $row_vss 1]
 }
+
+# Damper on the axis: Rd's bottom end straight down into M1's x bar, its top
+# end up to Cd's top plate, and Cd's bottom plate in the rail
+set rd [place rd 0 $rd_y]
+set cd [place cd $cd_x $cd_y]
+set head [at $rd [lindex [get rd bottom] 0]]
+rect via1 [expr {[left $head] + 0.15}] [expr {[bottom $head] + 0.15}] [expr {[right $head] - 0.15}] [expr {[top $head] - 0.15}]
+rect metal2 [expr {[left $head] + 0.09}] [expr {[bottom $head] + 0.09}] [expr {[right $head] - 0.09}] [expr {[top $head] - 0.09}]
+rect metal2 -0.5 [expr {$m1_y + [lindex $m1_x 0]}] 0.5 [expr {[bottom $head] + 0.5}]
+via 1 4 -0.2 [expr {$xd_y - 0.2}] 0.2 [expr {$xd_y + 0.2}]
+rect metal4 -0.3 [expr {[top [at $cd [lindex [get cd tops] 0]]] - 0.5}] 0.3 [expr {$xd_y + 0.21}]
 
 # Switch replica above the row: dm2 down the axis to the row in metal3, x out
 # to both straps, and its gates joined on both sides up to the vsw line
@@ -541,7 +558,7 @@ foreach side {top bottom} {
         set gate_y $y1
     }
 }
-rect metal2 [expr {-$vsw_x}] [expr {$vsw_y - 0.25}] $vsw_x [expr {$vsw_y + 0.25}]
+rect metal2 [expr {-$gate_x2}] [expr {$vsw_y - 0.25}] $gate_x2 [expr {$vsw_y + 0.25}]
 foreach sign {-1 1} {
     rect metal1 [expr {$sign * $gate_x}] $gate_y [expr {$sign * $gate_x2}] [expr {$vsw_y + 0.25}]
     rect via1 [expr {$sign * $gate_x}] [expr {$vsw_y - 0.15}] [expr {$sign * $gate_x2}] [expr {$vsw_y + 0.15}]
@@ -699,36 +716,6 @@ proc switch_pair {side gates} {
     return [list $top_a $top_b]
 }
 
-# vsw's two resistors beside one switch pair, from the bottom of its gate
-# loops, and its half of vsw's MIM above the gate capacitors
-proc common_mode {side} {
-    global sw_last gate_lines rv_x rv_y vsw_x vsw_y cv_x cv_y vss_x
-    place rv [expr {$side * $rv_x}] $rv_y $side
-    lassign [get rv bottom] inner outer
-
-    # lo_n along its line in metal2 to the inner resistor, lo_p over it in metal3 to the outer one
-    lassign [dict get $gate_lines lo_n] y1 y2
-    set x [expr {$rv_x + [middle $inner]}]
-    mrect $side metal2 [expr {$sw_last + 1.2}] [expr {-$y2}] [expr {$x + 0.2}] [expr {-$y1}]
-    mrect $side metal1 [expr {$x - 0.13}] [expr {0.04 - $y2}] [expr {$x + 0.13}] [expr {-0.04 - $y1}]
-    mrect $side via1 [expr {$x - 0.13}] [expr {0.1 - $y2}] [expr {$x + 0.13}] [expr {-0.1 - $y1}]
-    lassign [dict get $gate_lines lo_p] y1 y2
-    set x [expr {$rv_x + [middle $outer]}]
-    mvia $side 2 3 [expr {$sw_last + 0.4}] [expr {0.05 - $y2}] [expr {$sw_last + 0.8}] [expr {-0.05 - $y1}]
-    mrect $side metal3 [expr {$sw_last + 0.34}] [expr {-0.01 - $y2}] [expr {$x + 0.21}] [expr {0.01 - $y1}]
-    mvia $side 1 3 [expr {$x - 0.15}] [expr {0.05 - $y2}] [expr {$x + 0.15}] [expr {-0.05 - $y1}]
-
-    # vsw: the top ends joined, onto the line and over to the MIM's top plate
-    lassign [get rv top] inner outer
-    mrect $side metal1 [expr {$rv_x + [left $inner]}] [expr {$vsw_y - 0.3}] [expr {$rv_x + [right $outer]}] [expr {$vsw_y + 0.3}]
-    mvia $side 1 4 [expr {$vsw_x - 0.2}] [expr {$vsw_y - 0.2}] [expr {$vsw_x + 0.2}] [expr {$vsw_y + 0.2}]
-    place cv [expr {$side * $cv_x}] $cv_y $side
-    set plate [at [list cv $cv_x $cv_y 1] [lindex [get cv tops] 0]]
-    mrect $side metal4 [expr {$vsw_x - 0.26}] [expr {$vsw_y - 0.3}] [expr {[left $plate] + 1.0}] [expr {$vsw_y + 0.3}]
-    mrect $side metal4 [expr {[left $plate] + 0.4}] [expr {min($vsw_y, [level $plate])}] [expr {[left $plate] + 1.0}] [expr {max($vsw_y, [level $plate])}]
-    mrect $side metal3 [expr {$cv_x + [right [get cv plate]] - 0.5}] [expr {$cv_y - 2.0}] $vss_x [expr {$cv_y + 2.0}]
-}
-
 # One mixer's loads and IF capacitors
 proc loads {side} {
     global rl_x rl_y band_a rail_vdd cf_x cf_p_y cf_n_y sw_x sw_last vss_x
@@ -783,7 +770,6 @@ foreach {side suffix gates} {
     -1 i {lo_p lo_n lo_n lo_p}
 } {
     lassign [switch_pair $side $gates] top_a top_b
-    common_mode $side
     lassign [loads $side] top_p top_n
     foreach net [list g_${suffix}p g_${suffix}n if_${suffix}p if_${suffix}n] r [list $top_a $top_b $top_p $top_n] {
         set x [expr {$side * [middle $r]}]
