@@ -4,7 +4,7 @@ Nets are named as in the core subcircuit, with a child's inner nets joined by
 underscores (xmixi_cs), which is also how Magic names them in the extracted core.
 """
 from .errors import MeasurementError
-from .netlist import KIT_PREFIX, between, drain_sign, mosfets
+from .netlist import KIT_PREFIX, between, mosfets
 
 # gate nets, channel nets, and the drain net whose current is measured
 MOSFETS = {
@@ -32,10 +32,14 @@ def group(devices, role):
 
 
 def drain_current(devices, role):
-    """ngspice expression for the current into the drain of one MOSFET, summed over its parts."""
-    found, drain = group(devices, role)
-    terms = [f"{drain_sign(device, drain)}*{device.probe('id')}" for device in found]
-    return "(" + " + ".join(terms) + ")"
+    """ngspice expression for the drain current of one MOSFET, summed over its parts.
+
+    No part takes a sign for a channel drawn the other way round: ngspice's BSIM4
+    reports [id] along the channel as it conducts, whichever end the netlist
+    calls the drain (tests/cases/reversed_finger.sp shows it).
+    """
+    found, _ = group(devices, role)
+    return "(" + " + ".join(device.probe("id") for device in found) + ")"
 
 
 def probe_variables(devices):

@@ -230,15 +230,6 @@ def mosfets(devices, model="*", gate=None, channel=None):
     return chosen
 
 
-def drain_sign(device, drain_net):
-    """+1 if the device's first terminal is drain_net, -1 if its source is, for @m[id]."""
-    if device.nets[0] == drain_net:
-        return 1
-    if device.nets[2] == drain_net:
-        return -1
-    raise MeasurementError(f"{device.instance} has no channel end on {drain_net}")
-
-
 def between(devices, model, first, second):
     """Two-terminal kit devices (resistors) of a model pattern joining two nets, either way round."""
     return [device for device in devices

@@ -1,4 +1,8 @@
 import fnmatch
+import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -25,18 +29,18 @@ def test_schematic_roles():
     assert names(group(devices, "m1")[0]) == ["xcore.xlna.xm1"]
     assert names(group(devices, "m2")[0]) == ["xcore.xlna.xm2"]
     assert names(group(devices, "m3i")[0]) == ["xcore.xmixi.xm3"]
-    assert drain_current(devices, "m2") == f"(1*@m.xcore.xlna.xm2.{NFET_LVT})"
-    assert drain_current(devices, "m1") == "(1*@m.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[id])"
+    assert drain_current(devices, "m2") == f"(@m.xcore.xlna.xm2.{NFET_LVT})"
+    assert drain_current(devices, "m1") == "(@m.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[id])"
 
 
-def test_extracted_fingers_add_with_their_signs():
+def test_extracted_fingers_add_whichever_way_round():
     devices = core("core_extracted.spice")
     assert names(group(devices, "m2")[0]) == ["xcore.x0", "xcore.x1", "xcore.x3", "xcore.x6"]
     assert drain_current(devices, "m2") == (
-        f"(-1*@m.xcore.x0.{NFET_LVT} + 1*@m.xcore.x1.{NFET_LVT} + "
-        f"1*@m.xcore.x3.{NFET_LVT} + -1*@m.xcore.x6.{NFET_LVT})")
-    assert drain_current(devices, "m3i") == f"(-1*@m.xcore.x4.{NFET_LVT} + 1*@m.xcore.x5.{NFET_LVT})"
-    assert drain_current(devices, "m1") == "(-1*@m.xcore.x8.msky130_fd_pr__nfet_01v8[id])"
+        f"(@m.xcore.x0.{NFET_LVT} + @m.xcore.x1.{NFET_LVT} + "
+        f"@m.xcore.x3.{NFET_LVT} + @m.xcore.x6.{NFET_LVT})")
+    assert drain_current(devices, "m3i") == f"(@m.xcore.x4.{NFET_LVT} + @m.xcore.x5.{NFET_LVT})"
+    assert drain_current(devices, "m1") == "(@m.xcore.x8.msky130_fd_pr__nfet_01v8[id])"
 
 
 def test_probe_variables():
@@ -122,3 +126,28 @@ def test_bad_bench_decks_fail(tmp_path, change):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasurementError):
         bench_devices(DECK, tmp_path / "cells.spice", root=CASES)
+
+
+def test_ngspice_reports_a_reversed_channel_as_conducting(tmp_path):
+    # drain_current adds the parts' [id] with no sign, which holds only if
+    # ngspice reports a channel drawn the other way round as conducting forward.
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk or not (Path(pdk) / "sky130A").is_dir():
+        pytest.fail("PDK_ROOT does not hold sky130A")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "sky130A").symlink_to(Path(pdk) / "sky130A")
+    shutil.copy(CASES / "reversed_finger.sp", tmp_path)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "reversed_finger.sp"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    assert sorted(values) == ["forward_branch", "forward_id", "reversed_branch", "reversed_id"]
+    # both supplies deliver the same current into the two devices
+    assert values["forward_branch"] == pytest.approx(values["reversed_branch"], rel=1e-6)
+    assert values["forward_id"] > 1e-5
+    assert values["reversed_id"] == pytest.approx(values["forward_id"], rel=1e-6)
+    # vrev feeds the reversed device's declared source, so its drain current
+    # in netlist terms is -reversed_branch; ngspice reports +reversed_branch
+    assert values["reversed_id"] == pytest.approx(values["reversed_branch"], rel=1e-6)

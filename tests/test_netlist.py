@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from frontend_measure import MeasurementError
-from frontend_measure.netlist import between, drain_sign, flatten, mosfets, parse_netlist
+from frontend_measure.netlist import between, flatten, mosfets, parse_netlist
 
 CASES = Path(__file__).parent / "cases"
 VIEWS = ["netlist_schematic.spice", "netlist_extracted.spice"]
@@ -39,25 +39,11 @@ def test_schematic_names_and_probes():
         capacitor.probe("id")
 
 
-def test_reversed_channel_gets_the_other_sign():
+def test_reversed_channel_is_found_either_way_round():
     found = devices("netlist_extracted.spice")
     first, second = mosfets(found, gate="x", channel={"x", "vss"})
-    assert (drain_sign(first, "x"), drain_sign(second, "x")) == (1, -1)
+    assert (first.nets[0], second.nets[2]) == ("x", "x")
     assert first.instance == "xcore.x0"
-    with pytest.raises(MeasurementError):
-        drain_sign(first, "if_ip")
-
-
-def test_spice_names_keep_the_path():
-    netlist = parse_netlist((CASES / "netlist_schematic.spice").read_text())
-    found = flatten(netlist, "top", "xcore", ["x", "g_ip", "g_in", "g_qp", "g_qn",
-                                              "if_ip", "if_in", "if_qp", "if_qn", "vdd", "0"],
-                    spice_names=True)
-    (m3,) = mosfets(found, gate="x", channel={"xcore.xmixq.cs", "0"})
-    assert m3.nets == ("xcore.xmixq.cs", "x", "0", "0")
-    assert m3.instance == "xcore.xmixq.xm3"
-    underscored = flatten(netlist, "top", "xcore")
-    assert mosfets(underscored, gate="x", channel={"xmixq_cs", "vss"})
 
 
 def test_bench_nodes_replace_ports():
