@@ -193,10 +193,10 @@ proc pad {name finger side} {
     return {}
 }
 
-# count lanes for metal2 bars across the strips, bottom to top, in local heights
+# count lanes for bars across the strips, bottom to top, in local heights
 proc lanes {name count} {
-    set low [expr {[bottom [lindex [strips $name] 0]] + 0.2}]
-    set high [expr {[top [lindex [strips $name] 0]] - 0.2}]
+    set low [expr {[bottom [bounds [strips $name]]] + 0.2}]
+    set high [expr {[top [bounds [strips $name]]] - 0.2}]
     set height [expr {($high - $low - 0.4 * ($count - 1)) / $count}]
     set found {}
     for {set k 0} {$k < $count} {incr k} {
@@ -206,9 +206,10 @@ proc lanes {name count} {
     return $found
 }
 
-# A metal2 bar in a lane across a placed row, with via1 on each strip of the
-# net, widened to x1 and x2 where given
-proc bar {instance nets net lane {x1 {}} {x2 {}}} {
+# A bar in a lane across a placed row, with vias on each strip of the net,
+# widened to x1 and x2 where given. A metal3 bar lands on a narrow metal2 pad
+# on each strip.
+proc bar {instance nets net lane {x1 {}} {x2 {}} {layer metal2}} {
     lassign $lane y1 y2
     set y1 [expr {[lindex $instance 2] + $y1}]
     set y2 [expr {[lindex $instance 2] + $y2}]
@@ -218,11 +219,15 @@ proc bar {instance nets net lane {x1 {}} {x2 {}}} {
             set x [middle [at $instance $strip]]
             rect metal1 [expr {$x - 0.13}] [expr {$y1 + 0.04}] [expr {$x + 0.13}] [expr {$y2 - 0.04}]
             rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.1}] [expr {$x + 0.13}] [expr {$y2 - 0.1}]
+            if {$layer eq "metal3"} {
+                rect metal2 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+                rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.1}] [expr {$x + 0.14}] [expr {$y2 - 0.1}]
+            }
             lappend xs [expr {$x - 0.2}] [expr {$x + 0.2}]
         }
     }
     set xs [lsort -real $xs]
-    rect metal2 [lindex $xs 0] $y1 [lindex $xs end] $y2
+    rect $layer [lindex $xs 0] $y1 [lindex $xs end] $y2
 }
 
 # A metal1 bar over the gate pads of the given fingers on one side, reaching out to x where given
@@ -381,7 +386,9 @@ set row_fingers [expr {[llength $row_nets] - 1}]
 
 generate m1 sky130_fd_pr__nfet_01v8 w [finger_width m1] l [size m1 l] nf [size m1 nf] guard 1 viagt 100 viagb 100
 generate row sky130_fd_pr__nfet_01v8_lvt w [finger_width m2] l [size m2 l] nf $row_fingers guard 1 viagt 100 viagb 100
-generate mp sky130_fd_pr__pfet_01v8_lvt w [finger_width mp] l [size mp l] nf [size mp nf] guard 1 viagt 100
+# MP's even strips (sp) carry metal1 on their upper half only, which keeps it
+# away from x's strips below. Their li adds under 1 ohm to sp, against 167 of Rp.
+generate mp sky130_fd_pr__pfet_01v8_lvt w [finger_width mp] l [size mp l] nf [size mp nf] guard 1 viagt 100 viadrn -50
 generate mc sky130_fd_pr__nfet_01v8_lvt w [finger_width mc] l [size mc l] nf [size mc nf] guard 1 viagt 100 viagb 100
 generate sw sky130_fd_pr__nfet_01v8_lvt w [finger_width sw] l [size sw l] nf [expr {2 * [size sw nf]}] guard 1 viagl 100 viagr 100
 generate rp sky130_fd_pr__res_high_po_2p85 l [size rp l] nx [size rp count]
@@ -459,22 +466,20 @@ set m1 [place m1 0 $m1_y]
 set mp [place mp 0 $mp_y]
 set rp [place rp 0 $rp_y]
 
-# M1: rf on the even strips, which include both ends, and x on the odd ones
+# M1: rf on the even strips, which include both ends, and x on the odd ones.
+# The bars are on metal3, where they couple less to the other net's strips.
 set m1_nets [alternating [size m1 nf] rf x]
 lassign [lanes m1 2] m1_rf m1_x
-bar $m1 $m1_nets rf $m1_rf -1.5 1.5
-bar $m1 $m1_nets x $m1_x [expr {-$strap_x2}] $strap_x2
+bar $m1 $m1_nets rf $m1_rf -1.5 1.5 metal3
+bar $m1 $m1_nets x $m1_x [expr {-$strap_x2}] $strap_x2 metal3
 set join_x2 [expr {min([left [ring m1]], -$strap_x2) - 0.4}]
 set join_x [expr {$join_x2 - 0.5}]
 set top_bar [gate_bar $m1 top [fingers [size m1 nf]] $join_x]
 set bottom_bar [gate_bar $m1 bottom [fingers [size m1 nf]] $join_x]
 rect metal1 $join_x [bottom $bottom_bar] $join_x2 [top $top_bar]
 
-# rf: metal2 and metal3 from M1 down to the bottom edge
-set rf_top [expr {$m1_y + [lindex $m1_rf 1]}]
-rect metal2 -1.5 $bottom_edge 1.5 $rf_top
-rect via2 -1.35 [expr {$bottom_edge + 0.15}] 1.35 [expr {$rf_top - 0.15}]
-port rf metal3 -1.5 $bottom_edge 1.5 $rf_top
+# rf: metal3 from M1's bar down to the bottom edge
+port rf metal3 -1.5 $bottom_edge 1.5 [expr {$m1_y + [lindex $m1_rf 1]}]
 
 # M1's gate bypass on the left edge, mirrored so that its bottom plate
 # contacts face out, and vg_lna along the bottom band from M1's gates. The
@@ -535,7 +540,9 @@ set cd [place cd $cd_x $cd_y]
 set head [at $rd [lindex [get rd bottom] 0]]
 rect via1 [expr {[left $head] + 0.15}] [expr {[bottom $head] + 0.15}] [expr {[right $head] - 0.15}] [expr {[top $head] - 0.15}]
 rect metal2 [expr {[left $head] + 0.09}] [expr {[bottom $head] + 0.09}] [expr {[right $head] - 0.09}] [expr {[top $head] - 0.09}]
-rect metal2 -0.5 [expr {$m1_y + [lindex $m1_x 0]}] 0.5 [expr {[bottom $head] + 0.5}]
+set lane_top [expr {$m1_y + [lindex $m1_x 1]}]
+rect metal2 -0.5 [expr {$lane_top - 0.45}] 0.5 [expr {[bottom $head] + 0.5}]
+rect via2 -0.4 [expr {$lane_top - 0.4}] 0.4 [expr {$lane_top - 0.1}]
 via 1 4 -0.2 [expr {$xd_y - 0.2}] 0.2 [expr {$xd_y + 0.2}]
 rect metal4 -0.3 [expr {[top [at $cd [lindex [get cd tops] 0]]] - 0.5}] 0.3 [expr {$xd_y + 0.21}]
 
@@ -565,36 +572,39 @@ foreach sign {-1 1} {
 }
 port vsw metal2 -0.5 [expr {$vsw_y - 0.25}] 0.5 [expr {$vsw_y + 0.25}]
 
-# x: metal4 straps either side of the row, from M1 to MP
-lassign [lanes mp 2] mp_x mp_sp
+# x: metal4 straps either side of the row, from M1 to MP, and MP's lanes
+# with sp's over the metal1 of its strips
+set sp_strip [lindex [strips mp] 0]
+set mp_sp [list [expr {[bottom $sp_strip] + 0.2}] [expr {[top $sp_strip] - 0.2}]]
+set mp_x [list [expr {[bottom [lindex [strips mp] 1]] + 0.2}] [expr {[bottom $sp_strip] - 0.2}]]
 foreach sign {-1 1} {
     set a [expr {$sign * $strap_x}]
     set b [expr {$sign * $strap_x2}]
     set a1 [expr {$a + $sign * 0.1}]
     set b1 [expr {$b - $sign * 0.1}]
     rect metal4 $a [expr {$m1_y + [lindex $m1_x 0]}] $b [expr {$mp_y + [lindex $mp_x 1]}]
-    via 2 4 $a1 [expr {$m1_y + [lindex $m1_x 0] + 0.1}] $b1 [expr {$m1_y + [lindex $m1_x 1] - 0.1}]
+    via 3 4 $a1 [expr {$m1_y + [lindex $m1_x 0] + 0.1}] $b1 [expr {$m1_y + [lindex $m1_x 1] - 0.1}]
     rect metal2 $a [expr {[lindex $row_x 0] - 0.2}] $b [expr {[lindex $row_x 1] + 0.2}]
     via 2 4 $a1 [expr {[lindex $row_x 0] - 0.14}] $b1 [expr {[lindex $row_x 1] + 0.14}]
     via 2 4 $a1 [expr {$mc_y + [lindex $mc_x 0] + 0.1}] $b1 [expr {$mc_y + [lindex $mc_x 1] - 0.1}]
-    via 2 4 $a1 [expr {$mp_y + [lindex $mp_x 0] + 0.1}] $b1 [expr {$mp_y + [lindex $mp_x 1] - 0.1}]
+    via 3 4 $a1 [expr {$mp_y + [lindex $mp_x 0] + 0.1}] $b1 [expr {$mp_y + [lindex $mp_x 1] - 0.1}]
 }
 port x metal4 [expr {-$strap_x2}] [expr {$band_a - 1.0}] [expr {-$strap_x}] [expr {$band_a - 0.3}]
 
 # MP: x on the odd strips, sp on the even ones, gates joined at the right end
 set mp_nets [alternating [size mp nf] sp x]
-bar $mp $mp_nets x $mp_x [expr {-$strap_x2}] $strap_x2
-bar $mp $mp_nets sp $mp_sp
+bar $mp $mp_nets x $mp_x [expr {-$strap_x2}] $strap_x2 metal3
+bar $mp $mp_nets sp $mp_sp {} {} metal3
 set top_bar [gate_bar $mp top [fingers [size mp nf]] $gp_x2]
 set bottom_bar [gate_bar $mp bottom [fingers [size mp nf]] $gp_x2]
 rect metal1 $gp_x [bottom $bottom_bar] $gp_x2 [top $top_bar]
 via 1 4 [expr {$gp_x + 0.06}] [expr {$mp_y - 0.4}] [expr {$gp_x2 - 0.06}] [expr {$mp_y + 0.4}]
 
-# Rp: bottom ends to sp, top ends up to the vdd rail
+# Rp: bottom ends down to sp's bar, top ends up to the vdd rail
 foreach r [get rp bottom] {
     lassign [at $rp $r] a b c d
-    rect metal2 [expr {$a + 0.1}] [expr {$mp_y + [lindex $mp_sp 0]}] [expr {$c - 0.1}] $d
-    rect via1 [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
+    via 1 3 [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
+    rect metal3 [expr {$a + 0.1}] [expr {$mp_y + [lindex $mp_sp 0]}] [expr {$c - 0.1}] $d
 }
 foreach r [get rp top] {
     lassign [at $rp $r] a b c d
