@@ -489,14 +489,20 @@ set cg1 [place cg1 [expr {-$vss_x2 - [right [get cg1 plate]]}] [expr {$bottom_ed
 join_columns $cg1
 rect metal3 [expr {-$vss_x2 - 2.0}] [expr {[lindex $cg1 2] + [bottom [get cg1 plate]]}] [expr {-$vss_x}] $strap_top
 via 1 4 [expr {$join_x + 0.06}] [expr {$m1_y - 0.4}] [expr {$join_x2 - 0.06}] [expr {$m1_y + 0.4}]
+
+# vg_lna lands on the bypass unit nearest to M1, level with M1's centre where
+# that unit reaches it, and otherwise after a jog beside M1
 set nearest {}
 foreach unit [get cg1 tops] {
     set r [at $cg1 $unit]
-    if {[bottom $r] < $m1_y - 1.0 && [top $r] > $m1_y + 1.0 && ($nearest eq {} || [right $r] > [right $nearest])} {
+    if {$nearest eq {} || [right $r] > [right $nearest] + 0.01 ||
+        ([right $r] > [right $nearest] - 0.01 && abs([level $r] - $m1_y) < abs([level $nearest] - $m1_y))} {
         set nearest $r
     }
 }
-port vg_lna metal4 [expr {[right $nearest] - 1.0}] [expr {$m1_y - 1.0}] $join_x2 [expr {$m1_y + 1.0}]
+set bypass_y [expr {max([bottom $nearest] + 1.0, min([top $nearest] - 1.0, $m1_y))}]
+rect metal4 $join_x [expr {min($bypass_y, $m1_y) - 0.4}] $join_x2 [expr {max($bypass_y, $m1_y) + 0.4}]
+port vg_lna metal4 [expr {[right $nearest] - 1.0}] [expr {$bypass_y - 1.0}] $join_x2 [expr {$bypass_y + 1.0}]
 
 # Mirror row: dm2, cs_i, cs_q and vss lanes. The top gate pads join a metal2
 # bar out to both x straps. Where the pads alternate, the bottom ones are
