@@ -386,8 +386,9 @@ set row_fingers [expr {[llength $row_nets] - 1}]
 
 generate m1 sky130_fd_pr__nfet_01v8 w [finger_width m1] l [size m1 l] nf [size m1 nf] guard 1 viagt 100 viagb 100
 generate row sky130_fd_pr__nfet_01v8_lvt w [finger_width m2] l [size m2 l] nf $row_fingers guard 1 viagt 100 viagb 100
-# MP's even strips (sp) carry metal1 on their upper half only, which keeps it
-# away from x's strips below. Their li adds under 1 ohm to sp, against 167 of Rp.
+# MP's even strips (sp) carry metal1 on their upper half only, to keep it away
+# from x's strips below. The li under the lower half adds about 0.7 ohm to sp,
+# in series with Rp's 167 ohm.
 generate mp sky130_fd_pr__pfet_01v8_lvt w [finger_width mp] l [size mp l] nf [size mp nf] guard 1 viagt 100 viadrn -50
 generate mc sky130_fd_pr__nfet_01v8_lvt w [finger_width mc] l [size mc l] nf [size mc nf] guard 1 viagt 100 viagb 100
 generate sw sky130_fd_pr__nfet_01v8_lvt w [finger_width sw] l [size sw l] nf [expr {2 * [size sw nf]}] guard 1 viagl 100 viagr 100
@@ -578,11 +579,12 @@ foreach sign {-1 1} {
 }
 port vsw metal2 -0.5 [expr {$vsw_y - 0.25}] 0.5 [expr {$vsw_y + 0.25}]
 
-# x: metal4 straps either side of the row, from M1 to MP, and MP's lanes
-# with sp's over the metal1 of its strips
+# MP's lanes: sp's over the metal1 of its strips, x's below it
 set sp_strip [lindex [strips mp] 0]
 set mp_sp [list [expr {[bottom $sp_strip] + 0.2}] [expr {[top $sp_strip] - 0.2}]]
 set mp_x [list [expr {[bottom [lindex [strips mp] 1]] + 0.2}] [expr {[bottom $sp_strip] - 0.2}]]
+
+# x: metal4 straps either side of the row, from M1 to MP
 foreach sign {-1 1} {
     set a [expr {$sign * $strap_x}]
     set b [expr {$sign * $strap_x2}]
