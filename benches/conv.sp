@@ -15,7 +15,8 @@ save v(rf_in) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 tran 11.7p 130n 0 11.7p
 wrdata conv_mission.txt v(rf_in) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 
-* test-LO I: one 0.6 V tone on lo_ip, the other pins held at 1.0 V
+* test-LO I: one 0.6 V tone on lo_ip, the other pins held at 1.0 V; the last
+* 130 ns are kept, and the post script fits the last IF cycle
 alter @vmip[pulse] = [ 1.0 1.0 0 40p 40p 164.918p 409.836p ]
 alter @vtip[sin] = [ 0 0.6 2.44e9 ]
 alter @vmin[pulse] = [ 1.0 1.0 0 40p 40p 164.918p 409.836p ]
@@ -27,13 +28,13 @@ alter @vsqp[pwl] = [ 0 0 1n 0 ]
 alter @vsqn[pwl] = [ 0 0 1n 0 ]
 alter vmission dc = 0
 alter vtest_i dc = $&supply
-tran 11.7p 130n 0 11.7p
+tran 11.7p 230n 100n 11.7p
 wrdata conv_test_i.txt v(rf_in) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 
 * test-LO Q
 alter vtest_i dc = 0
 alter vtest_q dc = $&supply
-tran 11.7p 130n 0 11.7p
+tran 11.7p 230n 100n 11.7p
 wrdata conv_test_q.txt v(rf_in) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 .endc
 .end

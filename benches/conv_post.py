@@ -8,7 +8,10 @@ from frontend_measure import (MeasurementError, conversion_gain_db, fit_tone, qu
 
 RF_HZ = 2.45e9
 IF_HZ = 10e6
-END = 130e-9
+# Each record ends its fitted IF cycle here. A test-mode record has 130 ns to
+# settle first, because the LO mux's wells and gate feeds move its offset for
+# about 100 ns after the mode's operating point.
+ENDS = {"mission": 130e-9, "test_i": 230e-9, "test_q": 230e-9}
 RF_CYCLES = 245
 IF_CYCLES = 1
 RECORDS = ("mission", "test_i", "test_q")
@@ -44,9 +47,9 @@ def require_quadrature(phase):
             f"expected {QUADRATURE_DEG:+.0f} within {QUADRATURE_TOLERANCE_DEG}")
 
 
-def record_tones(path):
+def record_tones(path, end=ENDS["mission"]):
     time, vectors = read_wrdata(path)
-    return channel_tones(time, vectors, RF_CYCLES, IF_CYCLES, END)
+    return channel_tones(time, vectors, RF_CYCLES, IF_CYCLES, end)
 
 
 def gains(rf, channel_i, channel_q):
@@ -62,7 +65,7 @@ def tones(path):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    records = {record: record_tones(folder / f"conv_{record}.txt") for record in RECORDS}
+    records = {record: record_tones(folder / f"conv_{record}.txt", ENDS[record]) for record in RECORDS}
     for record, (_, channel_i, channel_q) in records.items():
         print_offsets(record, channel_i, channel_q)
 

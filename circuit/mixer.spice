@@ -19,11 +19,12 @@ xsn if_n lo_n cs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 * 9 V/ns of tone, the driven switch then carries most of ID3, and the IF offset
 * (over 0.5 V without the caps) drives the baseband pair into compression. The
 * caps drive cs with the gates' common mode, which is flat in mission mode.
-* 150 fF balances the two switches' average current: the test-mode IF offset
-* stays within 35 mV at the corners, against 50 to 125 mV with 100 fF. Each
-* extra femtofarad costs mission gain, about 2.7 dB from 100 to 150 fF.
-xcbp lo_p cs sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xcbn lo_n cs sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* The value balances the two switches' average current against cs's own
+* capacitance, 38 fF in the drawn core: the test-mode IF offset stays within
+* 60 mV at the corners there, against up to 200 mV with 100 fF. The schematic
+* alone, with less on cs, comes out overbalanced.
+xcbp lo_p cs sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+xcbn lo_n cs sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 
 * loads, about 9.2 kohm, 0.36 V at ID3/2
 xrlp vdd if_p vss sky130_fd_pr__res_high_po_0p69 l=18.5

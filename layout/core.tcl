@@ -11,7 +11,7 @@ set size {
     mc  {w 20 l 0.15 nf 4}
     m3  {w 40 l 0.35 nf 4}
     sw  {w 10 l 0.15 nf 2}
-    cb  {w 7.07 l 7.07}
+    cb  {w 8.66 l 8.66}
     rl  {l 18.5}
     cf  {w 11.2 l 11.2}
     rd  {l 2.25}

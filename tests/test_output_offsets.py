@@ -53,9 +53,11 @@ CONV_RECORDS = {"mission": (0.004, -0.002, -0.006, 0.001),
 
 
 def write_conv(folder):
-    time = np.linspace(0, 130e-9, 11112)
-    start, stop = 30e-9, time[-1]
     for record, (offset_i, drift_i, offset_q, drift_q) in CONV_RECORDS.items():
+        # mission runs 0 to 130 ns, the test modes keep 100 to 230 ns
+        begin = 0 if record == "mission" else 100e-9
+        time = np.linspace(begin, begin + 130e-9, 11112)
+        start, stop = time[-1] - 100e-9, time[-1]
         i_diff = channel(time, 0.07, 10, offset_i, drift_i, start, stop)
         q_diff = channel(time, 0.05, 100, offset_q, drift_q, start, stop)
         write_record(folder / f"conv_{record}.txt", time, i_diff, q_diff)
