@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv chain test pytest signoff clean
+.PHONY: all venv chain test pytest signoff schematic-run clean
 all: xschem cosim venv layout
 
 include mk/xschem.mk
@@ -32,6 +32,11 @@ signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# the frontend's whole sign-off run with the core simulated from its schematic,
+# for the README's side-by-side figures; not part of CI
+schematic-run: all
+	signoff run signoff/frontend.toml -D core_layout=
 
 clean:
 	rm -rf build

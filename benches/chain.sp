@@ -13,28 +13,12 @@ vsrc src 0 dc 0 sin(0 2m 2.45e9)
 rs src rf_in 50
 cpad rf_in 0 300f
 
-* LO through 50 ohm, 2.44 GHz with 40 ps edges
-* 1207 quadrature cycles end before the register update at 495 ns; then lo_ip
-* carries the 0.6 V tone and the other pins sit at 1.0 V, as a tester would.
-* The step parts also start every pin at 1.0 V, so the operating point has the
-* switch replica above M2 at its running bias.
-vbip bip 0 dc 0.6
-vmip mip bip pulse(0 0.8 0 40p 40p 164.918p 409.836p 1207)
-vsip sip mip pwl(0 0.4 40p 0 495n 0 495.04n 0.4)
-vtip tip sip sin(0 0.6 2.44e9 495n)
-vbin bin 0 dc 0.6
-vmin min bin pulse(0 0.8 204.918p 40p 40p 164.918p 409.836p 1207)
-vsin sin min pwl(0 0.4 40p 0 495n 0 495.04n 0.4)
-vbqp bqp 0 dc 0.6
-vmqp mqp bqp pulse(0 0.8 102.459p 40p 40p 164.918p 409.836p 1207)
-vsqp sqp mqp pwl(0 0.4 40p 0 495n 0 495.04n 0.4)
-vbqn bqn 0 dc 0.6
-vmqn mqn bqn pulse(0 0.8 307.377p 40p 40p 164.918p 409.836p 1207)
-vsqn sqn mqn pwl(0 0.4 40p 0 495n 0 495.04n 0.4)
-rlip tip lo_ip 50
-rlin sin lo_in 50
-rlqp sqp lo_qp 50
-rlqn sqn lo_qn 50
+* LO: 1207 quadrature cycles end before the register update at 495 ns; then
+* lo_ip carries the 0.6 V tone and the other pins sit at 1.0 V, as a tester
+* would
+vlo_mission lo_mission 0 pwl(0 1 495n 1 495.04n 0)
+vlo_tone lo_tone 0 pwl(0 0 495n 0 495.04n 1)
+.include benches/lo_sources.spice
 
 * test interface: 100 MHz clock rising at 5 ns + k 10 ns, 100 ps edges, through 50 ohm
 vclk clk_s 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
@@ -61,6 +45,10 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_in) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd)
 + v(xdut.mission) v(xdut.test_i) v(xdut.test_q) v(xdut.word_error) v(xdut.pd)
+* With XSPICE devices in a deck ngspice lowers trtol from 7 to 1, which gave
+* 50 % more time points here and many rejected ones. The logic's events set
+* their own breakpoints, so the analog step control is put back as in conv.
+option xtrtol=7
 tran 11.7p 1000n 0 11.7p
 let supply = @vdd[dc]
 let idd = -i(vdd)

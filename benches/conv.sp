@@ -17,15 +17,8 @@ wrdata conv_mission.txt v(rf_in) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 
 * test-LO I: one 0.6 V tone on lo_ip, the other pins held at 1.0 V; the last
 * 130 ns are kept, and the post script fits the last IF cycle
-alter @vmip[pulse] = [ 1.0 1.0 0 40p 40p 164.918p 409.836p ]
-alter @vtip[sin] = [ 0 0.6 2.44e9 ]
-alter @vmin[pulse] = [ 1.0 1.0 0 40p 40p 164.918p 409.836p ]
-alter @vmqp[pulse] = [ 1.0 1.0 0 40p 40p 164.918p 409.836p ]
-alter @vmqn[pulse] = [ 1.0 1.0 0 40p 40p 164.918p 409.836p ]
-alter @vsip[pwl] = [ 0 0 1n 0 ]
-alter @vsin[pwl] = [ 0 0 1n 0 ]
-alter @vsqp[pwl] = [ 0 0 1n 0 ]
-alter @vsqn[pwl] = [ 0 0 1n 0 ]
+alter vlo_mission dc = 0
+alter vlo_tone dc = 1
 alter vmission dc = 0
 alter vtest_i dc = $&supply
 tran 11.7p 230n 100n 11.7p

@@ -10,7 +10,7 @@ xm0 d0 vtail vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5
 + ad=1.74 as=1.74 pd=13.74 ps=13.74
 
 * MP replica, 4 of the 40 MP fingers over two of the Rp units in series, fed
-* 240 uA for IB of 2.4 mA
+* about 265 uA at typical for IB near 2.65 mA
 * No cascode on this sink, because vg_p falls to 0.24 V at ss_cold.
 xmp0 vg_p vtail vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12
 + ad=3.48 as=4.06 pd=27.48 ps=32.06

@@ -2,89 +2,286 @@ Design notes
 ============
 
 These notes keep the design failures met so far, each with its cause and fix,
-and the places where the circuit departs from the architecture plan. Figures
-name the run that made them. Unless a note says otherwise they come from the
-schematic, simulated through ``signoff sim signoff/frontend.toml BENCH``.
+the attempts made on rows that were missed, and the places where the circuit
+departs from the architecture plan. Every figure names the run that made it
+and says whether it comes from the schematic or from the extracted core.
+"Schematic" means ``signoff sim signoff/frontend.toml BENCH`` with the core
+simulated from its SPICE files (before the core was drawn, with estimated wire
+loads). "Extracted" means the same command or the full ``signoff run`` with the
+core extracted by Magic from ``build/layout/core.gds`` and the other blocks
+from their SPICE files. No figure here comes from the Verilog-A model, which
+is not built yet.
 
 Departures from the plan
 ------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 50
+   :widths: 22 25 53
 
    * - Item
      - Plan
      - Now, and why
    * - Node x
      - M1, MP and the mirror gates only
-     - A 12 nH, Q = 10 inductor with a 5 pF DC block (``x_tank``) resonates x,
+     - A 9 nH, Q = 10 inductor with a 5 pF DC block (``x_tank``) resonates x,
        outside the core like Ls. Without it the capacitance at x set the
        mirror noise (see the first failure below). The tank follows the
        reference design's L2 at node X (A 60 GHz direct-conversion receiver in
        0.13 um CMOS, LNA section, Fig. 21.6.3). The block is a shunt branch,
-       so no capacitor sits in the signal path.
+       so no capacitor sits in the signal path. It was 12 nH for the schematic
+       and came down to 9 nH for the extracted core's 470 fF at x.
    * - ID1, IB
      - 1.3 to 1.8 mA, IB about ID1 + ID2
-     - about 3.5 mA and 3.6 mA at typical. gm1 + gmb1 near 50 mS raises the
-       signal current into x against the mirror's noise.
-   * - ID2 = ID3
-     - 0.2 to 0.3 mA
-     - 80 uA target, held by the servo. ID3 is 58 uA at typical, because
-       M3's drain sits lower than M2's. Low gm in the mirror gives less noise.
+     - IB near 2.65 mA at typical. gm1 + gmb1 near 43 mS raises the signal
+       current into x against the mirror's noise.
    * - MP
      - degenerated PMOS, 0.55 V on Rp
-     - pfet_01v8_lvt, W 320 L 0.35, 0.4 V on Rp (125 ohm). The regular pfet
-       needs V_SG near 1.1 V at this current.
+     - pfet_01v8_lvt, 40 fingers of 5 um at L 0.35, 0.44 V on Rp (167 ohm).
+       The regular pfet needs V_SG near 1.1 V at this current.
+   * - ID2 = ID3
+     - 0.2 to 0.3 mA
+     - 80 uA target, held by the servo, with ID3/ID2 at 1.02 to 1.03. Low gm
+       in the mirror gives less noise.
+   * - Mirror
+     - M2 diode, M3I and M3Q copies
+     - L 0.35 for M2 and M3, and a replica of a switch pair (gate on the LO
+       common mode) above M2, so M2's drain sits where the switches hold M3's
+       (finding 14 below).
    * - Mixer
      - M3, switch pair, loads, IF MIMs
-     - adds 100 fF from each switch gate to the common source, for the test
-       mode (see below). RL is 9.2 kohm for ID3 near 60 uA.
+     - adds 150 fF from each switch gate to the common source, for the test
+       mode (findings 11 and 12 below). RL is 9.2 kohm.
+   * - LO common mode
+     - clamp level for the test mode
+     - The LO mux's filtered common mode (vcm_lo) also biases the switch
+       replica above M2 and its copy in the servo, in every mode.
    * - Servo OTA
      - not detailed
      - PMOS source followers shift x and the replica up by about 0.5 V into an
        NMOS pair with a PMOS mirror load. The output drives vg_lna through
-       4 kohm from a 10 pF pole capacitor, so the 2 pF at M1's gate stays the
+       4 kohm from a 10 pF pole capacitor, so the 6 pF at M1's gate stays the
        only AC ground there.
    * - Wide-swing mirror
      - cascodes on every output
-     - the 200 uA sink for MP's replica has no cascode, because vg_p falls to
-       0.28 V at ss_cold.
+     - the sink for MP's replica has no cascode, because vg_p falls to 0.24 V
+       at ss_cold.
+   * - Damper at x
+     - none
+     - 400 ohm and 50 fF of MIM from x to vss, against the drawn devices'
+       drain-to-source coupling (see the drawn core below).
 
-Early noise run at ss_hot
+Noise figure at ss_hot
+----------------------
+
+The noise figure row (at most 8 dB, antenna to the I transconductor's drain
+current) was missed at ss_hot by the first whole circuit. Each attempt was
+run with the noise bench at all five corners, and S11 with the sparam bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - Attempt
+     - Change
+     - NF at ss_hot
+     - S11, worst corner
+   * - 0
+     - first whole circuit, sign-off run of 2026-12-19 (schematic)
+     - 8.19 dB
+     - met
+   * - 1
+     - M1's gate bypass from 2 to 10 pF, so less of the source swing reaches
+       the gate (schematic)
+     - 7.77 dB
+     - -9.5 dB (ff_cold)
+   * - 2
+     - MP at 40 fingers of 5 um (drain conductance and capacitance at x
+       down), IB 2.4 mA, M2 and M3 at L 0.35, gate bypass 6 pF (schematic)
+     - 7.53 dB
+     - -10.9 dB (ff_cold)
+   * - 3
+     - replica of a switch pair above M2 (finding 14), so ID3 matches ID2 and
+       M3 carries its share of the signal (schematic)
+     - 7.1 to 7.2 dB
+     - met
+   * - 4
+     - extracted core with the damper at x
+     - 7.45 dB
+     - -12.2 dB (ff_cold)
+
+The row is met from attempt 3 on. The damper costs about 0.5 dB at ss_hot on
+the extracted core, which the 0.5 dB of room left by attempt 3 was kept for.
+
+Test mode at the cold corners (finding 11)
+------------------------------------------
+
+The first whole circuit lost 4.0 to 4.2 dB in test mode at ss_cold and
+ff_cold. conv and chain now print the differential output offset and its drift
+in every record, and the loss was split at ss_cold on the schematic of that
+time: of -3.72 dB at the outputs, -0.35 dB was already at the mixer outputs
+(the common source lagging half the tone), and -3.36 dB came from the baseband
+pair, steered off centre by the IF offset and compressing the tone.
+
+The offset is the cause to remove. In test mode one switch gate carries the
+0.6 V tone and the other sits at the LO common mode, and the common source
+follows the driven gate only as far as the gate-to-source MIMs pull it. With
+too little coupling the driven switch carries most of ID3 on average; with too
+much the clamped one does. Without the MIMs the IF offset exceeded 0.5 V and
+saturated the baseband pair, though the IF conversion itself was within 1 dB
+of mission. The MIMs are sized so that the two switches conduct equally on
+average against cs's own capacitance, which in the drawn core is 38 fF:
+
+- 100 fF left up to 200 mV of test-mode IF offset on the extracted core.
+- 150 fF keeps it within 60 mV at every corner there, and the test-mode deltas
+  within -0.2 to -1.3 dB (extracted, ``signoff sim`` of conv at each corner,
+  2026-12-20).
+- The schematic alone, with less capacitance on cs, comes out overbalanced at
+  150 fF: at ss_cold it reads a test-mode delta near -7 dB. The schematic
+  figure is therefore not used for this row, and the drawn core is the one
+  signed off.
+
+The second cause was drift in the LO common mode. The filter that makes vcm_lo
+had a 44 kohm resistor (1.8 MHz), and the small DC part of the clamp current
+moved vcm_lo by 7 mV over some 300 ns after a mode change, which moved the
+offset with it. At 11 kohm (7 MHz) the records settle within their first
+30 ns and the tone ripple on vcm_lo stays near 2 mV.
+
+The common-source lag that is left is the 0.2 to 1.3 dB of the present deltas.
+It was not reduced further, because a larger ID3 costs noise (raising ID2 to
+0.4 mA brought the old test loss to -3.8 dB but NF to 8.85 dB at typical).
+
+Settling of the test records (finding 12)
+-----------------------------------------
+
+The tone fit now takes a constant and a slope besides the tone, and its test
+has a tone over a ramp, which the fit without a slope reads wrongly. Each
+test-mode record of conv starts from its own operating point and runs 230 ns,
+of which the last 130 ns are kept and the last IF cycle is fitted, so 130 ns of
+settling come before the fitted cycle. The chain bench fits two IF cycles
+ending at 400 ns, before the word is shifted in, and two ending at 1000 ns,
+305 ns after the register update.
+
+LO mux device stress (finding 13)
+---------------------------------
+
+With weak gate drivers the enabled transmission gates' gates followed the
+channel past the rails, and at ff_cold the off drivers held about 2.3 V with
+forward-biased drain junctions. The lo_mux bench now runs the LO in mission and
+both test modes at every corner and prints the largest voltage between any two
+terminals of any device and the largest junction forward bias.
+
+A resistor feed alone was not enough. The pfet's gate and n-well are now fed
+through poly resistors, so both follow the channel at the LO, and the well
+sits on deep n-well. The nfet's gate is held at its rail by a 1 pF MIM instead,
+because its body is the substrate and a following gate would put the LO's
+swing above vdd across its oxide. The drivers are strong, because minimum
+drivers let the resistor feed move their outputs 25 mV past the rails. Two
+traps came up on the way. ngspice found a false operating point with the
+p-well diode of the deep n-well forward-biased, until the well bias was given
+its own divider. A regular nfet at L 0.15 sends ngspice into gmin stepping at
+every DC point at ff_cold, so the pull-downs are drawn at L 0.18.
+
+In the sign-off run of 2026-12-20 (schematic lo_mux with the mixers' switches
+as load) the largest device voltage is 1.99 V at ff_cold against 2.0 V, and the
+largest junction forward bias 0.12 V against 0.2 V. The well divider draws
+14 to 16 uA in every mode, power-down included.
+
+Mirror ratio (finding 14)
 -------------------------
 
-The noise bench was run on the LNA with one mixer at ss_hot before the bias,
-the LO mux and the baseband amplifier were designed, with a bench fixture in
-place of the bias block. With the plan's sizes (ID1 1.5 mA, ID2 0.25 mA, no x
-tank) sweeps of that bench read 9.5 to 10.9 dB. With the x tank, ID1 near
-3 mA and ID2 near 80 uA the project's early noise bench read 8.6 dB at ss_hot
-(LNA, x tank and the I mixer). The whole front end now reads 8.19 dB at ss_hot
-in the full sign-off run; this is the first recorded attempt on that row.
+In weak inversion at L 0.15 the lvt devices have strong drain-induced barrier
+lowering, and M3's drain (the common source near 0.4 V) sat 0.3 V below M2's
+(x near 0.58 V). That cost 13 % of ID3. Lengthening M2 and M3 to L 0.35 alone
+left ID3/ID2 at 0.87 to 0.90 at ss_cold. A replica of a switch pair, its gate
+on the LO common mode, now sits between x and M2's drain, so M2 sees the same
+V_DS as M3 at every corner. The mirror bench reads an RF ratio
+|i_d(M3I)/i_d(M2)| of 1.02 to 1.03 and ID3/ID2 of 1.01 to 1.04 at the five
+corners (extracted). The same change brought NF at ss_hot from 7.53 to about
+7.1 dB on the schematic (attempt 3 above).
 
-Failures and fixes
-------------------
+The drawn core: coupling and Rollett K
+--------------------------------------
+
+The first extraction of the core put Rollett K at 0.52 between 7 and 10 GHz,
+where x is almost lossless. The cause was drain-to-source coupling inside the
+wide devices: 47 fF from rf to x across M1's strips (about 1.5 fF for each
+10 um of strip gap) and 33 fF from x to MP's source. Moving the bars of M1
+and MP to metal3 and keeping metal1 off half of MP's source strips brought
+them to 45 and 23 fF, which was not enough. A gate resistor on MP or on M1,
+capacitors at the sources, a bootstrapped MP and a larger ID2 each cost more
+noise than the damper now used: 400 ohm in series with 50 fF from x to vss,
+which adds loss above 5 GHz and little at 2.44 GHz. K is 1.55 to 1.63 at the
+five corners on the extracted core, for about 0.5 dB of NF at ss_hot.
+
+Whole circuit stuck at start-up
+-------------------------------
+
+The first switch replica took its gate from an averaging network on the switch
+gates. In the chain bench the controller's outputs are unknown at the
+operating point, the LO mux holds every switch gate low, and the replica
+started off, so the servo slewed for microseconds and the mission record
+missed its gain. The replicas now take vcm_lo, which the LO mux holds at the
+common mode in every mode, and every LO source starts at the 1.0 V common mode
+for the operating point.
+
+Servo under mismatch
+--------------------
+
+The servo bench also runs over 20 mismatch samples. With the first replica
+(one finger) and followers of 1 um by 4 um, ID2 spread by 16 % (sigma) and 5 of
+the 20 samples fell outside 64 to 96 uA. A full copy of M2 as replica and
+followers and pair of larger area bring the spread to 5 to 6 % with every
+sample in the window. The phase margin fell from 72 to 56 to 66 degrees with
+the larger devices, still above 45 degrees.
+
+I/Q gain mismatch (stretch)
+---------------------------
+
+The stretch row asks for 0.2 dB (sigma of 20 samples) and reads 0.55 dB
+(extracted, sign-off run of 2026-12-20). To find the dominant devices the iq
+bench's samples were run once more with the mixer outputs saved: the IF-level
+mismatch has a sigma of 0.35 dB and follows ID3I/ID3Q (sigma 0.32 dB) with a
+correlation of 0.99, so M3I and M3Q dominate, and the baseband amplifiers add
+0.29 dB. The one attempt made on the baseband part (input pair W 20 L 0.3 in
+4 fingers, load resistors 16.3 um long) read 0.50 dB against 0.55 dB and was not kept,
+because a larger M3 pair, the main term, would add capacitance at x and cost
+noise at ss_hot.
+
+Power-down leakage at ff_hot
+----------------------------
+
+In power-down MP's lvt device still leaks 50 to 80 uA into M2 at ff_hot. No
+row covers power-down current; it is noted for the datasheet.
+
+Failures of the first circuits
+------------------------------
 
 Mirror noise above the budget
    The mirror term, 4 gamma Rs (gm2 + |Y_x|^2 / gm3), came out two to three
    times the plan's figure. The kit's short devices show gamma near 1.5 to
    1.8, the real part of Y_x is nearly twice gm2 (M1's and MP's output
    conductance), and Cx was 230 fF. An exploratory run of the first cut,
-   outside the project's benches, read 8.5 dB at typical. The x tank cancels Cx, and a larger ID1 raises the signal current
-   into x. NF is 6.81 dB at typical now.
+   outside the project's benches, read 8.5 dB at typical. The x tank cancels
+   Cx, and a larger ID1 raises the signal current into x.
+
+Early noise run at ss_hot
+   Before the bias, the LO mux and the baseband amplifier were designed, the
+   noise bench was run on the LNA with one mixer at ss_hot, with a fixture in
+   place of the bias block. With the plan's sizes (ID1 1.5 mA, ID2 0.25 mA,
+   no x tank) it read 9.5 to 10.9 dB, and 8.6 dB with the x tank, ID1 near
+   3 mA and ID2 near 80 uA.
 
 MP noise undegenerated at RF
    With MP at W 480 L 0.5, its gate-source capacitance shunts Rp at 2.44 GHz,
-   and MP's channel noise read 0.85 of the source's. L 0.35 at W 320 brings
-   the capacitance down by half.
+   and MP's channel noise read 0.85 of the source's. L 0.35 brings the
+   capacitance down by more than half.
 
 IB low at ss_cold
    MP's replica needed V_SG near 1.06 V at ss_cold, vg_p fell to 0.16 V and the
    cascoded NMOS sink left saturation, so IB fell to 2.3 to 2.4 mA at the ss
-   corners. The drop on Rp went
-   from 0.53 to 0.4 V (four units in parallel, four in series in the replica),
-   MP was widened, and this one sink lost its cascode. IB is now 3.1 mA at
-   ss_cold and 3.6 mA at typical.
+   corners. The drop on Rp came down to about 0.44 V, MP was made lvt and
+   denser, and this one sink lost its cascode.
 
 Servo out of range at ff_hot
    The first OTA had a PMOS input pair fed with x near 0.5 V. At ff_hot its tail
@@ -93,20 +290,15 @@ Servo out of range at ff_hot
 
 Servo offset
    With L of 1 and 2 um in the OTA, its systematic offset was 8 mV, which is
-   25 % of ID2 with M2 in weak inversion. Longer channels (2 um pair, 4 um
-   load) bring ID2 to 78 uA at typical against the 80 uA target.
+   25 % of ID2 with M2 in weak inversion. Longer channels (4 um pair and load)
+   bring ID2 to 78 uA at typical against the 80 uA target.
 
 Test mode with no conversion
-   In test-LO I one switch gate carries the 0.6 V tone and the other sits at the
-   LO common mode, so the common source must follow half the tone. ID3 slews
-   it at 1 to 2 V/ns against 8 V/ns of tone, the node stays near the tone's
-   peak, and the clamped switch never conducts: the test-mode gain was 46 to
-   51 dB below mission. Raising ID2 to 0.4 mA brought it to -3.8 dB but put NF
-   at 8.85 dB at typical. The fix is a 100 fF MIM from each switch gate to the
-   common source, which drives the node with the gates' common mode. That is
-   flat in mission mode, so only the RF current shunted by the caps is lost
-   (mission gain 44.5 to 37.1 dB at typical). The test-mode delta is -1.6 dB at
-   typical and -4.2 dB at ss_cold, which stays pending.
+   Without coupling from the switch gates to the common source, ID3 slews cs at
+   1 to 2 V/ns against 8 V/ns of tone, and the clamped switch never conducts:
+   the test-mode gain was 46 to 51 dB below mission. The gate-to-source MIMs
+   (finding 11 above) fixed it. They are flat in mission mode, so only the RF
+   current that they shunt is lost.
 
 Receiver estimate with a static LO
    The DSB estimate first took the IF transimpedance with one switch held on.
@@ -120,9 +312,31 @@ Source resistor temperature
    ``dtemp`` to 16.85 C minus it, and the measurement checks the source's noise
    temperature against 290 K.
 
-Time step
----------
+Time step, LO waveform and CPU time
+-----------------------------------
 
-The step was checked once at typical with the iq bench (20 mismatch samples):
-35 and 70 points per RF cycle gave gains within 0.016 dB of each other in every
-sample, against the 0.05 dB allowed. The benches use 35 points (11.7 ps).
+The step was checked once at typical with the iq bench (20 mismatch samples,
+schematic): 35 and 70 points per RF cycle gave gains within 0.016 dB of each
+other in every sample, against the 0.05 dB allowed. The benches use 35 points
+(11.7 ps). A check of conv at typical on the extracted core with 25 points
+per cycle moved the I gain by 0.04 dB and the I/Q phase by 0.8 degrees, so 35
+points stay.
+
+With the extracted core the full run of 2026-12-20 took 152 CPU-minutes, over
+the 150 allowed, and the chain bench alone 16 CPU-minutes a corner. Two
+causes were found with short runs of the chain deck at typical (the first
+60 ns, with ngspice's ``rusage``):
+
+- The pulse sources of the LO set breakpoints at every edge corner and forced
+  about 80 time points per LO cycle. The transient benches now take a
+  tanh-shaped square wave with the same 10 to 90 % time (32 ps), which sets
+  none. On conv at typical (extracted) the gains moved by 0.004 dB and the
+  test deltas by 0.003 dB, and the run took 16 % less CPU time.
+- With the controller's XSPICE devices in the deck, ngspice lowers ``trtol``
+  from 7 to 1. That gave 50 % more time points than the same deck with the
+  controller's outputs held by sources, and many rejected ones. The chain
+  bench puts the analog step control back with ``option xtrtol=7``, as conv
+  has it. Its gain moved by 0.02 dB at typical, and a corner takes 8.3
+  CPU-minutes instead of 16.
+
+A looser ``reltol`` (2e-3) saved another 12 % on conv and was not taken.

@@ -108,8 +108,72 @@ built yet and stands in ``signoff/pending``.
        both.
      - servo bench at every corner
      - now
+   * - 11
+     - In test-LO I and test-LO Q the outputs carry a differential offset of
+       -80 to -325 mV, and the test-mode loss follows it (-4.2 dB at ss_cold),
+       because the driven and the clamped switch conduct unequally on average
+       and the baseband pair is steered off centre.
+     - high
+     - The loss was split at ss_cold: -0.35 dB at the mixer outputs (the
+       common source's lag), -3.36 dB in the baseband pair (the offset). The
+       gate-to-source MIMs are sized for equal average conduction on the drawn
+       core (150 fF), and the LO common-mode filter is four times faster, so
+       the offset no longer drifts after a mode change.
+     - conv and chain print the offset and drift of I and Q in every record;
+       ``test_gain_delta_i``, ``test_gain_delta_q`` and ``chain_gain`` at every
+       corner
+     - now
+   * - 12
+     - The test-mode records were still settling inside the fitted IF cycle,
+       and a fit without a slope read the test gain 0.2 to 0.4 dB high.
+     - medium
+     - The tone fit takes a constant and a slope. Each test-mode record of
+       conv runs from its own operating point and keeps its last 130 ns after
+       100 ns, and the fitted cycle comes after 130 ns of settling.
+     - pytest: a tone over a ramp, which the fit without a slope gets wrong;
+       conv and iq at every corner
+     - now
+   * - 13
+     - Weak gate drivers let each enabled transmission gate's gates follow the
+       LO past the rails: at ff_cold 2.25 V and -0.33 V, about 2.3 V across
+       the off drivers, and drain junctions forward-biased by 0.27 to 0.33 V.
+     - medium
+     - The pfet's gate and well are fed through poly resistors from strong
+       drivers, the well sits on deep n-well, and the nfet's gate is held at
+       its rail by a MIM.
+     - lo_mux bench with the LO running in mission and both test modes at
+       every corner (project rows ``lo_mux_device_voltage``, at most 2.0 V, and
+       ``lo_mux_junction_forward``, at most 0.2 V)
+     - now
+   * - 14
+     - The mirror was not 1:1. M3's drain sat 0.3 V below M2's, and
+       drain-induced barrier lowering at L 0.15 put ID3/ID2 near 0.73.
+     - medium
+     - M2 and M3 at L 0.35, and a replica of a switch pair at the LO common
+       mode above M2, so both drains sit alike at every corner. The x tank was
+       retuned.
+     - mirror bench (project row ``mirror_rf_ratio``, 0.9 to 1.1 at every
+       corner; it also prints ID3/ID2)
+     - now
+   * - 15
+     - The extracted core adds nodes to every transient, and the CPU budget
+       was counted on the schematic.
+     - low
+     - CPU time recorded per bench after extraction. The LO of the transient
+       benches is a smooth square wave with real edges, which sets no
+       breakpoints, and the chain bench keeps ngspice's usual step control
+       beside the controller's XSPICE devices. The design notes keep the
+       figures.
+     - README's CI line with wall and CPU time of the clean-clone run and the
+       longest bench
+     - now
 
 Cases 9 and 10 held for the plan as written, since it had neither check. On
 the first circuits, in the sign-off run of 2026-12-19, Q led I by 89.5 to
 90.1 degrees at the five corners (conv), and ID2 came back to 75 to 83 uA
 after the ramp and after power-down at all five corners (servo).
+
+Cases 11 to 15 came from a review of the first whole circuit and its CI run.
+The servo bench's power-down source had time points that did not increase,
+which ngspice corrected with a warning; its points now increase, and the pulse
+runs from 40 to 45 us.
