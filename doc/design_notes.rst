@@ -41,13 +41,17 @@ Departures from the plan
        The regular pfet needs V_SG near 1.1 V at this current.
    * - ID2 = ID3
      - 0.2 to 0.3 mA
-     - 80 uA target, held by the servo, with ID3/ID2 at 1.02 to 1.03. Low gm
+     - 80 uA target, held by the servo, with ID3/ID2 at 1.01 to 1.03. Low gm
        in the mirror gives less noise.
    * - Mirror
      - M2 diode, M3I and M3Q copies
      - L 0.35 for M2 and M3, and a replica of a switch pair (gate on the LO
        common mode) above M2, so M2's drain sits where the switches hold M3's
        (finding 14 below).
+   * - Baseband amplifier
+     - resistively loaded NMOS pair
+     - source degeneration (about 1 kohm between two tail sinks) and 3 kohm
+       loads, against the test-mode IF offset (finding 11 below).
    * - Mixer
      - M3, switch pair, loads, IF MIMs
      - adds 150 fF from each switch gate to the common source, for the test
@@ -106,9 +110,9 @@ run with the noise bench at all five corners, and S11 with the sparam bench.
      - 7.1 to 7.2 dB
      - met
    * - 4
-     - extracted core with the damper at x
-     - 7.45 dB
-     - -12.2 dB (ff_cold)
+     - extracted core with the damper at x, clean-clone CI run of 2026-12-20
+     - 7.46 dB
+     - -12.1 dB (ff_cold)
 
 The row is met from attempt 3 on. The damper costs about 0.5 dB at ss_hot on
 the extracted core, which the 0.5 dB of room left by attempt 3 was kept for.
@@ -133,13 +137,14 @@ of mission. The MIMs are sized so that the two switches conduct equally on
 average against cs's own capacitance, which in the drawn core is 38 fF:
 
 - 100 fF left up to 200 mV of test-mode IF offset on the extracted core.
-- 150 fF keeps it within 60 mV at every corner there, and the test-mode deltas
-  within -0.2 to -1.3 dB (extracted, ``signoff sim`` of conv at each corner,
-  2026-12-20).
+- 150 fF keeps it within 60 mV at every corner there (extracted, ``signoff
+  sim`` of conv at each corner, 2026-12-20). In the first clean-clone CI run
+  of 2026-12-20 (extracted, before the degeneration below) the test-mode
+  deltas were -0.22 to -1.25 dB, and the offset at the outputs -148 to
+  +168 mV in test mode, against -80 to -325 mV in the first whole circuit.
 - The schematic alone, with less capacitance on cs, comes out overbalanced at
-  150 fF: at ss_cold it reads a test-mode delta near -7 dB. The schematic
-  figure is therefore not used for this row, and the drawn core is the one
-  signed off.
+  150 fF: at ss_cold it read a test-mode delta of -5.8 dB with the
+  undegenerated baseband pair (``make schematic-run``, 2026-12-20).
 
 The second cause was drift in the LO common mode. The filter that makes vcm_lo
 had a 44 kohm resistor (1.8 MHz), and the small DC part of the clamp current
@@ -147,9 +152,18 @@ moved vcm_lo by 7 mV over some 300 ns after a mode change, which moved the
 offset with it. At 11 kohm (7 MHz) the records settle within their first
 30 ns and the tone ripple on vcm_lo stays near 2 mV.
 
-The common-source lag that is left is the 0.2 to 1.3 dB of the present deltas.
-It was not reduced further, because a larger ID3 costs noise (raising ID2 to
-0.4 mA brought the old test loss to -3.8 dB but NF to 8.85 dB at typical).
+The balance depends on cs's capacitance, so the schematic and the drawn core
+cannot both sit at its centre. The baseband pair therefore got source
+degeneration as well: two tail sinks of 160 uA with about 1 kohm between the
+sources (gm Rs / 2 near 1), which doubles its linear range, and 3 kohm loads,
+which win back part of the gain. With ``signoff sim`` of conv at ss_cold on
+2026-12-20 the test-mode delta went from -5.8 to -1.2 dB on the schematic and
+from -1.2 to -0.7 dB on the extracted core. Mission gain at ss_cold fell from
+36.9 to 31.5 dB (extracted), which leaves room above the 20 dB row.
+
+The common-source lag that is left sets the remaining deltas. It was not
+reduced further, because a larger ID3 costs noise (raising ID2 to 0.4 mA
+brought the old test loss to -3.8 dB but NF to 8.85 dB at typical).
 
 Settling of the test records (finding 12)
 -----------------------------------------
@@ -182,10 +196,10 @@ p-well diode of the deep n-well forward-biased, until the well bias was given
 its own divider. A regular nfet at L 0.15 sends ngspice into gmin stepping at
 every DC point at ff_cold, so the pull-downs are drawn at L 0.18.
 
-In the sign-off run of 2026-12-20 (schematic lo_mux with the mixers' switches
-as load) the largest device voltage is 1.99 V at ff_cold against 2.0 V, and the
-largest junction forward bias 0.12 V against 0.2 V. The well divider draws
-14 to 16 uA in every mode, power-down included.
+In the clean-clone CI run of 2026-12-20 (lo_mux and its mixer load from their
+schematics) the largest device voltage is 1.990 V at ff_hot against 2.0 V,
+and the largest junction forward bias 0.117 V at ss_cold against 0.2 V. The
+well divider draws 14 to 16 uA in every mode, power-down included.
 
 Mirror ratio (finding 14)
 -------------------------
@@ -195,10 +209,11 @@ lowering, and M3's drain (the common source near 0.4 V) sat 0.3 V below M2's
 (x near 0.58 V). That cost 13 % of ID3. Lengthening M2 and M3 to L 0.35 alone
 left ID3/ID2 at 0.87 to 0.90 at ss_cold. A replica of a switch pair, its gate
 on the LO common mode, now sits between x and M2's drain, so M2 sees the same
-V_DS as M3 at every corner. The mirror bench reads an RF ratio
-|i_d(M3I)/i_d(M2)| of 1.02 to 1.03 and ID3/ID2 of 1.01 to 1.04 at the five
-corners (extracted). The same change brought NF at ss_hot from 7.53 to about
-7.1 dB on the schematic (attempt 3 above).
+V_DS as M3 at every corner. In the clean-clone CI run of 2026-12-20
+(extracted) the mirror bench reads an RF ratio |i_d(M3I)/i_d(M2)| of 1.020 to
+1.035 and ID3/ID2 of 1.012 to 1.030 at the five corners. The same change
+brought NF at ss_hot from 7.53 to about 7.1 dB on the schematic (attempt 3
+above).
 
 The drawn core: coupling and Rollett K
 --------------------------------------
@@ -211,8 +226,9 @@ and MP to metal3 and keeping metal1 off half of MP's source strips brought
 them to 45 and 23 fF, which was not enough. A gate resistor on MP or on M1,
 capacitors at the sources, a bootstrapped MP and a larger ID2 each cost more
 noise than the damper now used: 400 ohm in series with 50 fF from x to vss,
-which adds loss above 5 GHz and little at 2.44 GHz. K is 1.55 to 1.63 at the
-five corners on the extracted core, for about 0.5 dB of NF at ss_hot.
+which adds loss above 5 GHz and little at 2.44 GHz. K is 1.78 to 1.84 at the
+five corners in the clean-clone CI run of 2026-12-20 (extracted), for about
+0.5 dB of NF at ss_hot.
 
 Whole circuit stuck at start-up
 -------------------------------
@@ -239,7 +255,7 @@ I/Q gain mismatch (stretch)
 ---------------------------
 
 The stretch row asks for 0.2 dB (sigma of 20 samples) and reads 0.55 dB
-(extracted, sign-off run of 2026-12-20). To find the dominant devices the iq
+(extracted, clean-clone CI run of 2026-12-20). To find the dominant devices the iq
 bench's samples were run once more with the mixer outputs saved: the IF-level
 mismatch has a sigma of 0.35 dB and follows ID3I/ID3Q (sigma 0.32 dB) with a
 correlation of 0.99, so M3I and M3Q dominate, and the baseband amplifiers add

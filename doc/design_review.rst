@@ -117,8 +117,9 @@ built yet and stands in ``signoff/pending``.
      - The loss was split at ss_cold: -0.35 dB at the mixer outputs (the
        common source's lag), -3.36 dB in the baseband pair (the offset). The
        gate-to-source MIMs are sized for equal average conduction on the drawn
-       core (150 fF), and the LO common-mode filter is four times faster, so
-       the offset no longer drifts after a mode change.
+       core (150 fF), the LO common-mode filter is four times faster, so
+       the offset no longer drifts after a mode change, and the baseband pair
+       is degenerated for twice the linear range.
      - conv and chain print the offset and drift of I and Q in every record;
        ``test_gain_delta_i``, ``test_gain_delta_q`` and ``chain_gain`` at every
        corner

@@ -13,10 +13,10 @@ carries a monitor mux.
 ```
  rf_in ── pad ──┬── Ls (Q 10) ── vss        vdd ── Rp ── MP ──┐
                 └── M1 source, gate vg_lna                     │
-                    M1 drain ─────────────────────────────────x──┬── M2 diode
-                                          x_tank (12 nH) ── x ───┼── M3I ── I switches ── RL ── bb_amp ── out_ip/out_in
+                    M1 drain ─────────────────────────────────x──┬── switch replica (gate vcm_lo) ── M2 diode
+                                          x_tank (9 nH)  ── x ───┼── M3I ── I switches ── RL ── bb_amp ── out_ip/out_in
                                                                  └── M3Q ── Q switches ── RL ── bb_amp ── out_qp/out_qn
- lo_ip lo_in lo_qp lo_qn ── lo_mux ── switch gates
+ lo_ip lo_in lo_qp lo_qn ── lo_mux ── switch gates, LO common mode vcm_lo
  ibias ── bias: reference mirror, MP mirror (vg_p), ID2 servo (vg_lna), vtail, monitor mux ── mon
  clk rst_n sen sdi ── test_ctrl (d_cosim) ── mission test_i test_q mon_x mon_g mon_t pd
 ```
