@@ -5,11 +5,12 @@ These notes keep the design failures met so far, each with its cause and fix,
 the attempts made on rows that were missed, and the places where the circuit
 departs from the architecture plan. Every figure names the run that made it
 and says whether it comes from the schematic or from the extracted core.
-"Schematic" means ``signoff sim signoff/frontend.toml BENCH`` with the core
-simulated from its SPICE files (before the core was drawn, with estimated wire
-loads). "Extracted" means the same command or the full ``signoff run`` with the
-core extracted by Magic from ``build/layout/core.gds`` and the other blocks
-from their SPICE files. No figure here comes from the Verilog-A model, which
+"Schematic" means a run with the core simulated from its SPICE files: ``signoff
+sim signoff/frontend.toml BENCH`` before the core was drawn (with estimated wire
+loads), and ``make schematic-run`` after it (without them). "Extracted" means
+``signoff sim`` or the full ``signoff run`` with the core extracted by Magic
+from ``build/layout/core.gds``. The other blocks come from their SPICE files in
+both. No figure here comes from the Verilog-A model, which
 is not built yet.
 
 Departures from the plan
@@ -113,6 +114,11 @@ run with the noise bench at all five corners, and S11 with the sparam bench.
      - extracted core with the damper at x, clean-clone CI run of 2026-12-20
      - 7.46 dB
      - -12.1 dB (ff_cold)
+   * - 5
+     - the same tree simulated from the core's schematic, ``make
+       schematic-run`` of 2026-12-20, x tank tuned for the drawn core
+     - 7.73 dB
+     - -11.2 dB (ff_cold)
 
 The row is met from attempt 3 on. The damper costs about 0.5 dB at ss_hot on
 the extracted core, which the 0.5 dB of room left by attempt 3 was kept for.
@@ -158,8 +164,11 @@ degeneration as well: two tail sinks of 160 uA with about 1 kohm between the
 sources (gm Rs / 2 near 1), which doubles its linear range, and 3 kohm loads,
 which win back part of the gain. With ``signoff sim`` of conv at ss_cold on
 2026-12-20 the test-mode delta went from -5.8 to -1.2 dB on the schematic and
-from -1.2 to -0.7 dB on the extracted core. Mission gain at ss_cold fell from
-36.9 to 31.5 dB (extracted), which leaves room above the 20 dB row.
+from -1.2 to -0.7 dB on the extracted core. In the clean-clone CI run that
+followed (extracted, 2026-12-20) the test-mode deltas are -0.20 to -0.74 dB at
+the five corners, the test-mode offset at the outputs is -87 to +93 mV, and
+mission mode holds -22 to -31 mV. The lowest mission gain fell from 30.2 to
+26.0 dB (ss_hot), which leaves 6 dB above the 20 dB row.
 
 The common-source lag that is left sets the remaining deltas. It was not
 reduced further, because a larger ID3 costs noise (raising ID2 to 0.4 mA
@@ -254,15 +263,20 @@ the larger devices, still above 45 degrees.
 I/Q gain mismatch (stretch)
 ---------------------------
 
-The stretch row asks for 0.2 dB (sigma of 20 samples) and reads 0.55 dB
-(extracted, clean-clone CI run of 2026-12-20). To find the dominant devices the iq
-bench's samples were run once more with the mixer outputs saved: the IF-level
-mismatch has a sigma of 0.35 dB and follows ID3I/ID3Q (sigma 0.32 dB) with a
-correlation of 0.99, so M3I and M3Q dominate, and the baseband amplifiers add
-0.29 dB. The one attempt made on the baseband part (input pair W 20 L 0.3 in
-4 fingers, load resistors 16.3 um long) read 0.50 dB against 0.55 dB and was not kept,
-because a larger M3 pair, the main term, would add capacitance at x and cost
-noise at ss_hot.
+The stretch row asks for 0.2 dB (sigma of 20 samples). It read 0.55 dB in the
+first clean-clone CI run of 2026-12-20 (extracted). To find the dominant
+devices the iq bench's samples were run once more with the mixer outputs
+saved: the IF-level mismatch has a sigma of 0.35 dB and follows ID3I/ID3Q
+(sigma 0.32 dB) with a correlation of 0.99, so M3I and M3Q dominate, and the
+baseband amplifiers add 0.29 dB.
+
+The first attempt, on the baseband part alone (input pair W 20 L 0.3 in 4
+fingers, load resistors 16.3 um long), read 0.50 dB and was not kept. The
+degeneration of the baseband pair made for the test mode (finding 11 above)
+sets its gain by a resistor ratio rather than by gm, and brought the row to
+0.35 dB in the second clean-clone CI run (extracted), with every binding row
+still met. A larger M3 pair, the main term that is left, would add
+capacitance at x and cost noise at ss_hot, so the row stays missed.
 
 Power-down leakage at ff_hot
 ----------------------------
@@ -355,4 +369,5 @@ causes were found with short runs of the chain deck at typical (the first
   has it. Its gain moved by 0.02 dB at typical, and a corner takes 8.3
   CPU-minutes instead of 16.
 
-A looser ``reltol`` (2e-3) saved another 12 % on conv and was not taken.
+A looser ``reltol`` (2e-3) saved another 12 % on conv and was not taken. The
+README gives the CPU time of the clean-clone CI run that followed.

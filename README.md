@@ -21,38 +21,58 @@ carries a monitor mux.
  clk rst_n sen sdi ── test_ctrl (d_cosim) ── mission test_i test_q mon_x mon_g mon_t pd
 ```
 
-## Results at typical
+## Results
 
-Every figure below comes from the schematic, with estimated wire loads and
-junction areas, in the full sign-off run `signoff run signoff/frontend.toml`
-that `.ci/run` made on a clean clone on 2026-12-19 (tt: 1.8 V, 27 C). The
-bench that printed it is named.
+Both columns come from full runs of `signoff run signoff/frontend.toml` on
+2026-12-20, on the tree at commit e733d4c. The extracted column is the run that
+`.ci/run` made on a clean clone, with the core extracted by Magic from its
+drawn layout and the other blocks (bias, baseband amplifiers, LO mux) from
+their SPICE netlists. The schematic column is `make schematic-run`, the same
+run with the core simulated from its SPICE files. Each figure is the worst of
+the five corners (tt 1.8 V 27 C, ss 1.62 V and ff 1.98 V at -40 and 105 C),
+which is named, or of the 20 mismatch samples at typical.
 
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| Conversion gain, I / Q | 37.12 / 37.01 dB | at least 20 dB | conv |
-| Whole circuit with the controller, lower of I and Q | 37.01 dB | at least 20 dB | chain |
-| Input S11, worst in 2.400 to 2.4835 GHz | -14.88 dB | at most -8 dB | sparam |
-| Rollett K, lowest from 0.1 to 10 GHz | 3.60 | above 1 | sparam |
-| Noise figure to the I transconductor's drain current | 6.81 dB | at most 8 dB | noise |
-| Receiver DSB noise figure, estimate from .noise | 8.86 dB | at most 10 dB (stretch) | noise |
-| Test-LO I minus mission, I channel | -1.61 dB | within 3 dB | conv |
-| Test-LO Q minus mission, Q channel | -1.51 dB | within 3 dB | conv |
-| Q relative to I at the outputs | 89.67 degrees | 85 to 95 (project row) | conv |
-| Supply current, mission window of the transient | 4.67 mA | at most 13 mA | chain |
-| ID2, after the supply ramp | 77.8 uA | 64 to 96 uA (project row) | servo |
-| Servo phase margin | 72.7 degrees | at least 45 degrees | servo |
-| LO mux on-resistance, worst path | 112 ohm | at most 570 ohm (project row) | lo_mux |
-| I/Q gain mismatch, sigma of 20 samples | 0.63 dB | at most 0.2 dB (stretch) | iq |
+| Row | Limit | Schematic | Extracted core | Bench |
+|---|---|---|---|---|
+| Conversion gain, lower of I and Q | at least 20 dB | 26.69 dB (ff_hot) | 25.99 dB (ss_hot) | conv |
+| Whole circuit with the controller, lower of I and Q | at least 20 dB | 26.71 dB (ff_hot) | 26.01 dB (ss_hot) | chain |
+| Input S11, worst in 2.400 to 2.4835 GHz | at most -8 dB | -11.21 dB (ff_cold) | -12.14 dB (ff_cold) | sparam |
+| Rollett K, lowest from 0.1 to 10 GHz | at least 1 | 3.73 (ff_cold) | 1.78 (tt) | sparam |
+| Noise figure to the I transconductor's drain current | at most 8 dB | 7.73 dB (ss_hot) | 7.46 dB (ss_hot) | noise |
+| Test-LO minus mission gain, I / Q | within 3 dB | -1.23 / -1.21 dB (ss_cold) | -0.74 / -0.72 dB (ss_cold) | conv |
+| Supply current, mission window (tt only) | at most 13 mA | 3.92 mA | 3.92 mA | chain |
+| Gain under mismatch, lowest of 20 samples | at least 20 dB | 29.10 dB | 28.08 dB | iq |
+| Servo phase margin | at least 45 degrees | 55.4 degrees (ff_cold) | 55.9 degrees (ff_cold) | servo |
+| ID2 after the supply ramp | 64 to 96 uA (project row) | 76.2 uA (ff_hot) | 76.0 uA (ss_hot) | servo |
+| ID2 after power-down | 64 to 96 uA (project row) | 76.2 uA (ff_hot) | 76.0 uA (ss_hot) | servo |
+| ID2 under mismatch, 20 samples | 64 to 96 uA (project row) | 74.4 to 89.8 uA | 70.3 to 85.8 uA | servo |
+| Mirror RF ratio, M3I over M2 at 2.44 GHz | 0.9 to 1.1 (project row) | 1.037 (ff_cold) | 1.035 (ff_cold) | mirror |
+| Q relative to I at the outputs | 85 to 95 degrees (project row) | 90.25 (ss_cold) | 90.11 (ss_cold) | conv |
+| LO mux on-resistance, worst path | at most 570 ohm (project row) | 378 ohm (ss_cold) | 378 ohm (ss_cold) | lo_mux |
+| LO mux mode checks | no failure (project row) | 0 | 0 | lo_mux |
+| LO mux device voltage, largest | at most 2.0 V (project row) | 1.990 V (ff_hot) | 1.990 V (ff_hot) | lo_mux |
+| LO mux junction forward bias, largest | at most 0.2 V (project row) | 0.117 V (ss_cold) | 0.117 V (ss_cold) | lo_mux |
+| Receiver DSB noise figure, estimate from .noise (tt) | at most 10 dB (stretch) | 8.01 dB | 7.52 dB | noise |
+| I/Q gain mismatch, sigma of 20 samples | at most 0.2 dB (stretch) | 0.40 dB | 0.35 dB | iq |
 
-The same run covers the other four corners. Conversion gain, S11, K, the servo
-and the LO mux meet their limits at all of them. The noise figure (8.19 dB at
-ss_hot), the test-mode deltas at the cold corners and the chain gain at the
-cold corners do not yet, and stand in `signoff/pending` with their figures and
-reasons, together with the parts not built yet: the Verilog-A model, the
-controller's bench and flow and the datasheet. The design
-notes (`doc/design_notes.rst`) keep the failures met so far and the departures
-from the plan, and `doc/design_review.rst` the review cases and their runs.
+The lo_mux bench simulates the LO mux and its mixer load from their SPICE
+files in both runs, so its figures are the same. Every binding row is met at
+every corner in both runs. The I/Q gain mismatch, a stretch row, is missed;
+the design notes say which devices set it.
+
+The drawn core is signed off on its own by `signoff run signoff/core.toml`
+in the same CI run: zero DRC errors in the kit's KLayout deck and in Magic, an
+LVS match, S11 of -12.14 dB at worst (ff_cold) with the pad, Ls, the x tank and
+the bias block around it, and both planted faults caught. The core measures
+174.9 by 70.0 um (12,239 um2). `doc/core_layout.png` shows it.
+
+![core layout](doc/core_layout.png)
+
+What is not built yet stands in `signoff/pending`: the Verilog-A model, the
+controller's own bench and flow, two planted faults and the datasheet. The
+design notes (`doc/design_notes.rst`) keep the failures met so far, the
+attempts on missed rows and the departures from the plan, and
+`doc/design_review.rst` the review cases and their runs.
 
 ## Pins
 
@@ -81,7 +101,7 @@ machine, together with ngspice 45, Icarus Verilog, xschem, Magic and the
 sky130A kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
-The main job, the whole circuit with the controller at typical (about 4 CPU
+The main job, the whole circuit with the controller at typical (about 9 CPU
 minutes):
 
     make chain
@@ -95,9 +115,15 @@ controller's co-simulation, then `signoff run` on every configuration in
 The core layout (`build/layout/core.gds`) comes from `make layout`, which
 `make all` includes, and `make layout-png` redraws `doc/core_layout.png`.
 The Python packages (numpy, scipy, scikit-rf, pytest) go into `build/venv`.
-That `.ci/run` on a clean clone took 6 min 18 s of wall time and 39.5
-CPU-minutes on 8 cores (2026-12-19), most of it in the five chain runs of about
-4 CPU-minutes each and the 20 mismatch samples of the iq bench.
+The same run with the core simulated from its schematic, for comparison, is
+`make schematic-run`.
+
+`.ci/run` on a clean clone with an empty HOME took 15 min 3 s of wall time and
+98 CPU-minutes (97.1 user, 1.2 system) on 8 cores (2026-12-20, commit
+e733d4c). Each bench run takes one thread, so the run folders' times give its
+CPU time. The longest bench is chain, 45 CPU-minutes over its five corners,
+of which the longest run (ss_hot) took 9 min 10 s. conv took 22 CPU-minutes,
+the 20 iq samples 21, and every other bench less than 4.
 
 ## Layout of the tree
 
@@ -111,4 +137,5 @@ CPU-minutes on 8 cores (2026-12-19), most of it in the five chain runs of about
 | frontend_measure/ | measurement package (tone fit, two-port, noise figure) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases, and the planted faults |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the layout picture |
+| mk/ | make rules for the xschem netlist, the co-simulation and the layout |
