@@ -219,7 +219,7 @@ lowering, and M3's drain (the common source near 0.4 V) sat 0.3 V below M2's
 left ID3/ID2 at 0.87 to 0.90 at ss_cold. A replica of a switch pair, its gate
 on the LO common mode, now sits between x and M2's drain, so M2 sees the same
 V_DS as M3 at every corner. In the clean-clone CI run of 2026-12-20
-(extracted) the mirror bench reads an RF ratio |i_d(M3I)/i_d(M2)| of 1.020 to
+(extracted) the mirror bench reads an RF ratio ``|i_d(M3I)/i_d(M2)|`` of 1.020 to
 1.035 and ID3/ID2 of 1.012 to 1.030 at the five corners. The same change
 brought NF at ss_hot from 7.53 to about 7.1 dB on the schematic (attempt 3
 above).
@@ -288,7 +288,7 @@ Failures of the first circuits
 ------------------------------
 
 Mirror noise above the budget
-   The mirror term, 4 gamma Rs (gm2 + |Y_x|^2 / gm3), came out two to three
+   The mirror term, ``4 gamma Rs (gm2 + |Y_x|^2 / gm3)``, came out two to three
    times the plan's figure. The kit's short devices show gamma near 1.5 to
    1.8, the real part of Y_x is nearly twice gm2 (M1's and MP's output
    conductance), and Cx was 230 fF. An exploratory run of the first cut,
