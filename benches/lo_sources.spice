@@ -10,14 +10,11 @@
 * the servo then took microseconds to reach the running bias.
 .param lo_w = {2*3.14159265359*2.44e9}
 .param lo_sharp = 4.5
-blip tip 0 v = 1.0 + 0.6*v(lo_tone)*sin(lo_w*time)
-+ + 0.4*v(lo_mission)*min(time/40p, 1)*tanh(lo_sharp*sin(lo_w*(time - 20p)))/tanh(lo_sharp)
-blin tin 0 v = 1.0
-+ - 0.4*v(lo_mission)*min(time/40p, 1)*tanh(lo_sharp*sin(lo_w*(time - 20p)))/tanh(lo_sharp)
-blqp tqp 0 v = 1.0
-+ + 0.4*v(lo_mission)*min(time/40p, 1)*tanh(lo_sharp*sin(lo_w*(time - 122.459p)))/tanh(lo_sharp)
-blqn tqn 0 v = 1.0
-+ - 0.4*v(lo_mission)*min(time/40p, 1)*tanh(lo_sharp*sin(lo_w*(time - 122.459p)))/tanh(lo_sharp)
+.func lo_square(delay) {min(time/40p, 1)*tanh(lo_sharp*sin(lo_w*(time - delay)))/tanh(lo_sharp)}
+blip tip 0 v = 1.0 + 0.6*v(lo_tone)*sin(lo_w*time) + 0.4*v(lo_mission)*lo_square(20p)
+blin tin 0 v = 1.0 - 0.4*v(lo_mission)*lo_square(20p)
+blqp tqp 0 v = 1.0 + 0.4*v(lo_mission)*lo_square(122.459p)
+blqn tqn 0 v = 1.0 - 0.4*v(lo_mission)*lo_square(122.459p)
 rlip tip lo_ip 50
 rlin tin lo_in 50
 rlqp tqp lo_qp 50
