@@ -4,12 +4,14 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv chain test pytest signoff schematic-run clean
-all: xschem cosim venv layout
+.PHONY: all venv chain test pytest signoff schematic-run datasheet clean
+all: xschem cosim venv layout model
 
 include mk/xschem.mk
 include mk/cosim.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/sweeps.mk
 
 venv: $(VENV)/.installed
 
@@ -37,6 +39,18 @@ signoff: all
 # for the README's side-by-side figures; not part of CI
 schematic-run: all
 	signoff run signoff/frontend.toml -D core_layout=
+
+# datasheet tables and curves from a sign-off run's spec folder and the
+# records of make p1db and make blockers; RUN_NAME names the run in the text
+RUN_SPEC ?= build/signoff/frontend/spec
+RUN_NAME ?= the signoff run in $(RUN_SPEC)
+datasheet: venv
+	$(VENV)/bin/pip install --quiet -e '.[docs]'
+	$(VENV)/bin/python doc/electrical.py table $(RUN_SPEC)/values.csv "$(RUN_NAME)" > doc/electrical.rst.part
+	$(VENV)/bin/python doc/electrical.py window $(RUN_SPEC)/values.csv "$(RUN_NAME)" > doc/gain_window.rst.part
+	mv -f doc/electrical.rst.part doc/electrical.rst
+	mv -f doc/gain_window.rst.part doc/gain_window.rst
+	$(VENV)/bin/python doc/curves.py $(RUN_SPEC) $(SWEEPS_DIR) doc
 
 clean:
 	rm -rf build

@@ -35,6 +35,11 @@ echo "operating point: x $&v(x) V, cs $&v(xcore.xmixi.cs) V"
 noise v(xcore.xmixi.cs) vsrc lin 1 2.44e9 2.44e9 1
 wrdata noise_rf.txt all
 
+* the same across the band, for the datasheet's curve
+noise v(xcore.xmixi.cs) vsrc lin 5 2.4e9 2.4835e9 1
+setplot noise2
+wrdata noise_band.txt all
+
 * impedance at the common source, to turn its voltage into current
 alter vsrc ac = 0
 alter icsi ac = 1

@@ -40,6 +40,12 @@ def main():
                    "front-end noise factor")
     print(f"nf_db = {float(noise_figure_db(front)):.3f}")
 
+    _, band = read_wrdata(folder / "noise_band.txt")
+    across = noise_figure_db(noise_factor(band, SOURCE, SOURCE_OHMS, mixer_i + DOWNSTREAM_OUTSIDE))
+    if np.size(across) != 5:
+        raise MeasurementError(f"expected five points across the band, got {np.size(across)}")
+    print(f"nf_band_max_db = {float(np.max(across)):.3f}")
+
     _, z_cs = read_wrdata(folder / "z_cs.txt", complex_data=True)
     _, z_if = read_wrdata(folder / "z_if.txt", complex_data=True)
     _, if_run = read_wrdata(folder / "noise_if.txt")

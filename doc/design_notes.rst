@@ -10,8 +10,7 @@ sim signoff/frontend.toml BENCH`` before the core was drawn (with estimated wire
 loads), and ``make schematic-run`` after it (without them). "Extracted" means
 ``signoff sim`` or the full ``signoff run`` with the core extracted by Magic
 from ``build/layout/core.gds``. The other blocks come from their SPICE files in
-both. No figure here comes from the Verilog-A model, which
-is not built yet.
+both. Figures from the Verilog-A model say so.
 
 Departures from the plan
 ------------------------
@@ -371,3 +370,127 @@ causes were found with short runs of the chain deck at typical (the first
 
 A looser ``reltol`` (2e-3) saved another 12 % on conv and was not taken. The
 README gives the CPU time of the clean-clone CI run that followed.
+
+The Verilog-A model against the transistors
+-------------------------------------------
+
+The model (``model/frontend.va``) takes every parameter from block decks at the
+corner (``benches/model/``): the core's input admittance, the drive into node
+x, node x as M2, a conductance, a capacitance and the tank, M2's current law,
+the mirror ratios, the LO mux's RC, the switch pair's split, the RF current
+that reaches the switches, the IF load and the baseband pair. The model bench
+then runs the receiver on transistors and the model on the same 2.45 GHz,
+-50 dBm mission-mode stimulus. Four attempts were needed, all at tt on the
+extracted core with ``signoff sim signoff/frontend.toml model --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 36
+
+   * - Attempt
+     - Model minus transistors
+     - What it showed
+   * - Common source of each pair as R and C fitted from 0.1 to 2.45 GHz with
+       both gates at 1.0 V; IF load measured with both switches half on
+     - -4.1 dB, I and Q 0.8 dB apart
+     - The injected IF current also flowed from one side to the other through
+       the two switches, so the IF load read 6.5 kohm in place of 8.9 kohm. The
+       I/Q difference came from the model's own time step (next row).
+   * - IF load with one switch on, model on the transistors' 11.7 ps step
+     - -0.7 dB (I), -1.4 dB (Q)
+     - The tanh switching function turns in about 10 ps, less than one step,
+       so its edges were sampled unevenly and differently for I and Q. At a
+       quarter of the step, I and Q agree within 0.01 dB and Q is 90.0 degrees
+       from I. The model keeps that step (2.925 ps), about 2 s of CPU a run.
+   * - LO mux RC (20 ps) added between the LO pins and the switching function
+     - +0.63 dB (+0.31 at ss_hot, -0.25 at ff_cold)
+     - The common source was still taken with both switches half on, where it
+       shows about 1.2 times the conductance of one switch carrying all of
+       ID3, so too little RF current was lost into its capacitance.
+   * - RF current that reaches the switches measured in a short transient with
+       one switch on, its capacitance set from that share, and the pair's
+       conductance moving between the one-on and the half-on value with the
+       switching function
+     - +0.24 dB
+     - Kept. Over the five corners the error is -0.06 to +0.59 dB.
+
+Two readings of the common source from AC runs alone failed on the way: the
+admittance -gm3 v(x) / v(cs) at 2.45 GHz alone gave -2.8 dB, because M3's
+gate-drain capacitance and its delay rotate it, and its real part turns
+negative near 4 GHz. Only the transient, which measures the switch's own
+current, gives a share that holds.
+
+Large signals took three more attempts, judged at tt by ``signoff sim
+model/sweeps.toml p1db --corner tt`` against transistor runs of the model
+bench's receiver deck at -28 to -15 dBm (extracted core). On transistors the
+gain rises by 0.15 dB at -28 dBm, falls by 0.44 dB at -24 dBm, 0.94 dB at
+-23 dBm, 1.8 dB at -22 dBm and 5 dB at -20 dBm, so the input P1dB is near
+-23 dBm. At -24 dBm node x swings from -0.19 to +0.14 V about its bias and its
+DC falls by 34 mV; M2's mean current rises from 77 to 130 uA because M1's falls
+with its drain, and M3I's follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 36
+
+   * - Attempt
+     - Model P1dB at tt
+     - What it showed
+   * - M2 as a square law with a hard cut-off at -V_ov
+     - -25.3 dBm
+     - Compresses 2.3 dB too early. The transistors have compressed by
+       0.07 dB there.
+   * - M2 as ln^2(1 + exp(...)) through the operating point, n_ut fitted to a
+       DC sweep of x, and the x tank's DC block in the model
+     - -27.9 dBm
+     - Worse. The sweep's axis was the source behind 50 ohm, which carries
+       the three transistors' 230 uA, so it read 12 mV low and the law came
+       out far too sharp (n_ut 11 mV). On v(x) itself n_ut is 27.5 mV and the
+       law meets the transistor's currents within 10 % from -0.1 to +0.13 V,
+       but the P1dB was still -26.4 dBm.
+   * - The pair's common source given the same kind of law, so that its
+       conductance grows with the rectified current, and the baseband pair's
+       gain made to fall with its input common mode (a logistic step fitted to
+       a DC sweep of that common mode)
+     - -21.6 dBm
+     - Kept. The model now expands by up to 1 dB near -26 dBm, which the
+       transistors do not, and compresses 1.4 dB later than they do. At the
+       model's P1dB the transistors have compressed by 2.5 dB. The collapse
+       above -20 dBm, where the IF nodes fall and the baseband tails lose
+       their headroom, now appears in the model too (25.7 dB at -20 dBm
+       against 23.1 dB on transistors).
+
+The remaining difference is a matter for a later attempt: the model's switch
+law takes its curvature from the ratio of the pair's conductance with both
+switches half on to that with one on, a DC reading, and it overstates how much
+the mixer gains as the rectified current grows. Blocker levels near and above
+the input P1dB from the model should be read with that in mind.
+
+Crossed corners
+---------------
+
+The shortest benches ran once at corners that the specification's ranges allow
+but the locked corners do not hold: ss at 1.98 V (hot and cold), ss with low
+passives, ff at 1.62 V (hot and cold), ff with high passives, and tt with
+either passive corner (``signoff sim`` on a scratch copy of the configuration
+with those corners, extracted core, working tree of 2026-12-20 before the
+model). sparam, noise, servo and mirror met every row. The worst figures were
+S11 -12.6 dB (ff, 1.98 V, -40 C, high passives), K 1.62 (ss, 1.98 V, 105 C), NF
+7.43 dB (ff, 1.62 V, 105 C, high passives) and phase margin 56.7 degrees. conv
+met every row at ss with low passives (hot and cold) and at ff, 1.62 V, 105 C:
+gain 25.5 dB and test-mode deltas within -0.54 dB.
+
+The LO mux failed its mode check at ff, 1.62 V, 105 C, with either passive
+corner: the disabled paths leaked 117 uA against the check's 10 uA, with lo_ip
+at 0.4 V and the opposite pin at 1.6 V. The pfet wells of the transmission
+gates sit at 0.8 vdd, about 1.3 V at 1.62 V, while the LO pins reach 1.6 V, so
+the off lvt pfets have a terminal 0.3 V above their well and conduct on fast
+silicon at 105 C. At the locked ff_hot corner (1.98 V) the well is at 1.58 V
+and the same path leaks 63 nA. The case is kept as the project row
+``lo_mux_modes_low_supply`` (ff_hot at 1.62 V) and stands in the pending list.
+The fix is a well bias that follows the LO's top rather than the supply, which
+must be weighed against the 2.0 V device-voltage row that the same bias holds
+at ff_hot; it has not been tried.
+
+The servo bench's ID2 in power-down (no row) is 42 to 43 uA at ff, 1.62 V,
+105 C, and 52 uA at the locked ff_hot.

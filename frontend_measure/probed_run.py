@@ -27,8 +27,10 @@ def _setting(name, value):
     return f"set {name} = ( {' '.join(value)} )"
 
 
-def compose(deck_text, header, netlist, variables, root, folder=None):
+def compose(deck_text, header, netlist, variables, root, folder=None, params=None):
     """Run deck: the bench's title, the header and netlist, the variables, then the bench deck.
+
+    params, a dict of name to number, become .param lines ahead of the deck's body.
 
     The header and netlist come first, so ngspice keeps the netlist's cells over
     any copy that the deck includes. Includes are made absolute, with folder (the
@@ -48,7 +50,8 @@ def compose(deck_text, header, netlist, variables, root, folder=None):
 
     body = [absolute(line) for line in lines[1:]]
     settings = [_setting(name, value) for name, value in variables.items()]
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"',
+    values = [f".param {name} = {value:.9g}" for name, value in (params or {}).items()]
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *values,
                       ".control", *settings, ".endc", *body]) + "\n"
 
 
@@ -60,7 +63,7 @@ def failures(log):
     return found
 
 
-def run(deck, folder, header, netlist, variables, root="."):
+def run(deck, folder, header, netlist, variables, root=".", params=None):
     """Run the composed deck with ngspice in folder, and return its output. Any failure raises."""
     deck, folder = Path(deck), Path(folder)
     for label, path in (("deck", deck), ("header", header), ("netlist", netlist)):
@@ -69,7 +72,7 @@ def run(deck, folder, header, netlist, variables, root="."):
     if shutil.which("ngspice") is None:
         raise MeasurementError("ngspice is not on PATH")
     text = compose(deck.read_text(), Path(header).resolve(), Path(netlist).resolve(), variables, root,
-                   deck.parent)
+                   deck.parent, params)
     run_deck = folder / f"{deck.stem}.run.sp"
     run_deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", run_deck.name], cwd=folder, capture_output=True, text=True)

@@ -118,6 +118,15 @@ The Python packages (numpy, scipy, scikit-rf, pytest) go into `build/venv`.
 The same run with the core simulated from its schematic, for comparison, is
 `make schematic-run`.
 
+The Verilog-A model (`model/frontend.va`) is compiled by OpenVAF into
+`build/model/frontend.osdi` by `make all`. Its sweeps are kept out of CI:
+`make p1db` and `make blockers` run it at every corner, each corner with its
+parameters from its own block decks, and record each corner's tables, log and
+figures (or its failure) under `build/sweeps/`. `make datasheet` turns a
+sign-off run's values and the sweeps into the datasheet's tables and curves
+(`RUN_SPEC` names the run's spec folder, `RUN_NAME` the words for it); it
+installs matplotlib into the venv.
+
 `.ci/run` on a clean clone with an empty HOME took 15 min 3 s of wall time and
 98 CPU-minutes (97.1 user, 1.2 system) on 8 cores (2026-12-20, commit
 e733d4c). Each bench run takes one thread, so the run folders' times give its
@@ -131,11 +140,13 @@ the 20 iq samples 21, and every other bench less than 4.
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit for each block |
 | xschem/ | top-level schematic `frontend` and block symbols |
-| rtl/ | test controller and its d_cosim wrapper |
+| rtl/ | test controller and its d_cosim wrapper; rtl/tb/ its testbench, reference model and reset test |
+| model/ | Verilog-A model of the front end, and the configuration of its sweeps |
+| flow/ | OpenROAD flow configuration and constraints of the test controller |
 | layout/ | Magic script that draws the core, and the script for its picture |
-| benches/ | ngspice decks and their post scripts |
-| frontend_measure/ | measurement package (tone fit, two-port, noise figure) |
+| benches/ | ngspice decks and their post scripts; benches/model/ the model bench's block decks |
+| frontend_measure/ | measurement package (tone fit, two-port, noise figure, model parameters) and the command benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases, and the planted faults |
-| doc/ | design notes, the design review and the layout picture |
-| mk/ | make rules for the xschem netlist, the co-simulation and the layout |
+| doc/ | datasheet, design notes, the design review, the datasheet's curves and their scripts |
+| mk/ | make rules for the xschem netlist, the co-simulation, the layout, the model and its sweeps |
