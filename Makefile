@@ -29,11 +29,20 @@ test: pytest signoff
 pytest: all
 	$(VENV)/bin/python -m pytest -q tests
 
-# each configuration whole; the verdict is the last line of each run
+# each configuration whole, side by side; each run's log is printed in turn,
+# and its verdict is the log's last line
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
+		[ "$$(cat build/logs/signoff-$$name.status)" = 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # the frontend's whole sign-off run with the core simulated from its schematic,
 # for the README's side-by-side figures; not part of CI

@@ -49,7 +49,7 @@ save v(rf_in) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd)
 * 50 % more time points here and many rejected ones. The logic's events set
 * their own breakpoints, so the analog step control is put back as in conv.
 option xtrtol=7
-tran 11.7p 1000n 0 11.7p
+tran 11.7p 800n 0 11.7p
 let supply = @vdd[dc]
 let idd = -i(vdd)
 meas tran idd_avg avg idd from=200n to=400n

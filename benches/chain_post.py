@@ -10,7 +10,7 @@ from frontend_measure import (MeasurementError, conversion_gain_db, lower_gain_d
                               read_wrdata)
 
 MISSION_END = 400e-9
-TEST_END = 1000e-9
+TEST_END = 800e-9
 IF_CYCLES = 2
 RF_CYCLES = 490
 
@@ -34,7 +34,7 @@ def main():
     control_time, control = read_wrdata(folder / "chain_control.txt")
 
     expected = {390e-9: {"mission": 1, "test_i": 0, "test_q": 0, "word_error": 0, "pd": 0},
-                990e-9: {"mission": 0, "test_i": 1, "test_q": 0, "word_error": 0, "pd": 0}}
+                790e-9: {"mission": 0, "test_i": 1, "test_q": 0, "word_error": 0, "pd": 0}}
     for at, states in expected.items():
         for name, state in states.items():
             seen = level(control_time, control, f"v(xdut.{name})", at, supply)

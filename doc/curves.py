@@ -53,7 +53,7 @@ def s11_curve(spec, output):
         keep = (frequency >= 1.5e9) & (frequency <= 3.5e9)
         axes.plot(frequency[keep] / 1e9, s11_db(z[keep, 0, 0]), label=corner)
     axes.axvspan(*BAND_GHZ, color="green", alpha=0.1)
-    axes.axhline(-8, color="red", linestyle="--", linewidth=1, label="limit")
+    axes.axhline(-8, color="red", linestyle="--", linewidth=1, label="limit in band")
     axes.legend(fontsize=7)
     save(fig, output / "s11.png")
 
@@ -97,6 +97,8 @@ def compression_curve(sweeps, output):
         point = figures.get(corner, {}).get("p1db_dbm")
         if point is not None:
             axes.plot([float(point)], [np.interp(float(point), level, gain)], "o", color=line.get_color())
+    axes.set_xlim(-70, -14)
+    axes.set_ylim(15, 35)
     tt = figures.get("tt", {})
     if "transistor_gain_at_p1db_db" in tt:
         axes.plot([float(tt["p1db_dbm"])], [float(tt["transistor_gain_at_p1db_db"])], "kx",
@@ -105,18 +107,20 @@ def compression_curve(sweeps, output):
     save(fig, output / "compression.png")
 
 
-def blocker_curve(sweeps, output):
+def blocker_curve(sweeps, output, corner="tt"):
     folder = sweeps / "blockers"
-    fig, axes = figure("Blocker level for 1 dB desensitisation, model", "blocker offset from the LO (MHz)",
-                       "blocker (dBm)")
-    for corner in CORNERS:
-        points = [(float(row["offset_hz"]) / 1e6, row["desense_db"])
-                  for row in read_rows(folder / corner / "blockers.csv") if row["blocker_dbm"] == "1dB_point"]
-        offset = np.array([point[0] for point in points])
-        level = np.array([float(point[1]) if point[1] != "none" else np.nan for point in points])
-        axes.plot(offset, level, marker="o", markersize=3, label=corner)
-    axes.set_xscale("symlog", linthresh=30)
-    axes.legend(fontsize=7)
+    shown = [-2.41e9, -505e6, -105e6, -35e6, 35e6, 105e6, 505e6, 3.56e9]
+    fig, axes = figure(f"Wanted tone's gain change against a blocker, model, {corner}", "blocker (dBm)",
+                       "gain change (dB)")
+    rows = read_rows(folder / corner / "blockers.csv")
+    for offset in shown:
+        points = [(float(row["blocker_dbm"]), -float(row["desense_db"])) for row in rows
+                  if abs(float(row["offset_hz"]) - offset) < 1 and row["blocker_dbm"] != "1dB_point"
+                  and row["desense_db"] != "failed"]
+        label = f"{offset / 1e9:+g} GHz" if abs(offset) >= 1e9 else f"{offset / 1e6:+g} MHz"
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", markersize=3, label=label)
+    axes.axhline(-1, color="red", linestyle="--", linewidth=1, label="1 dB loss")
+    axes.legend(fontsize=6, ncol=2)
     save(fig, output / "blockers.png")
 
 

@@ -181,8 +181,12 @@ has a tone over a ramp, which the fit without a slope reads wrongly. Each
 test-mode record of conv starts from its own operating point and runs 230 ns,
 of which the last 130 ns are kept and the last IF cycle is fitted, so 130 ns of
 settling come before the fitted cycle. The chain bench fits two IF cycles
-ending at 400 ns, before the word is shifted in, and two ending at 1000 ns,
-305 ns after the register update.
+ending at 400 ns, before the word is shifted in, and two ending at 800 ns,
+305 ns after the register update. The chain ran to 1000 ns until the model
+and the controller's flow joined CI. Refitting the records of that clean-clone
+run (commit 782f217) over the two cycles ending at 800 ns moved the test-LO I
+gain by at most 0.08 dB at any corner, and the shorter run saves a fifth of
+the chain's CPU time.
 
 LO mux device stress (finding 13)
 ---------------------------------

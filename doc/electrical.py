@@ -17,11 +17,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = [ROOT / "signoff/frontend.limits.toml", ROOT / "signoff/frontend.toml"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 
-# where a figure comes from, by bench; the rest are transistor benches whose
-# netlist signoff names in its values
+# Where a figure comes from, by bench. Every other bench simulates the core
+# extracted from its layout, with the other blocks from their SPICE netlists;
+# the lo_mux bench loads the LO mux with the mixer's schematic instead.
 SOURCES = {"model": "model against the extracted core", "ctrl_sim": "RTL in Icarus",
-           "ctrl_flow": "routed controller"}
-NETLISTS = {"extracted": "extracted core", "schematic": "schematic", "layout": "extracted core"}
+           "ctrl_flow": "routed controller", "lo_mux": "schematic"}
+EXTRACTED = "extracted core"
 
 
 def rows_of_configs():
@@ -64,7 +65,7 @@ def table(values_path, run_name):
         numbers = [float(line["value"]) for line in found]
         typical = [float(line["value"]) for line in found if line["where"] == "tt"]
         bench = row["figure"].split(".")[0]
-        source = SOURCES.get(bench) or NETLISTS.get(found[0].get("netlist", ""), found[0].get("netlist", ""))
+        source = SOURCES.get(bench, EXTRACTED)
         if row.get("samples") and not row.get("statistic"):
             where = f"{len(found)} samples at tt"
         else:
