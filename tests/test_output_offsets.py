@@ -90,12 +90,12 @@ def test_conv_missing_record_fails(posts, tmp_path, monkeypatch):
 
 
 def write_chain(folder, test_mode=1):
-    time = np.linspace(0, 1000e-9, 50001)
+    time = np.linspace(0, 800e-9, 40001)
     mission = time < 495e-9
     i_diff = np.where(mission, channel(time, 0.07, 10, 0.005, 0.002, 200e-9, 400e-9),
-                      channel(time, 0.06, 10, -0.080, 0.014, 800e-9, 1000e-9))
+                      channel(time, 0.06, 10, -0.080, 0.014, 600e-9, 800e-9))
     q_diff = np.where(mission, channel(time, 0.07, 100, -0.003, -0.001, 200e-9, 400e-9),
-                      channel(time, 0.001, 100, 0.020, -0.009, 800e-9, 1000e-9))
+                      channel(time, 0.001, 100, 0.020, -0.009, 600e-9, 800e-9))
     write_record(folder / "chain.txt", time, i_diff, q_diff)
 
     supply = 1.8
