@@ -416,7 +416,9 @@ extracted core with ``signoff sim signoff/frontend.toml model --corner tt``.
        conductance moving between the one-on and the half-on value with the
        switching function
      - +0.24 dB
-     - Kept. Over the five corners the error is -0.06 to +0.59 dB.
+     - Kept. With the large-signal changes below, the clean-clone CI run of
+       commit bf8eb00 reads -0.04 to +0.60 dB over the five corners (+0.26
+       at tt, +0.60 at ss_cold).
 
 Two readings of the common source from AC runs alone failed on the way: the
 admittance -gm3 v(x) / v(cs) at 2.45 GHz alone gave -2.8 dB, because M3's

@@ -9,6 +9,7 @@ limit, unit and words come from the configuration and its limits file.
 """
 import csv
 import sys
+import textwrap
 import tomllib
 from collections import defaultdict
 from pathlib import Path
@@ -112,10 +113,11 @@ def gain_window(values_path, run_name, sigmas=3.0, step=0.5):
            "     - Test-LO Q gain (dB)"]
     for corner in CORNERS:
         out += [f"   * - {corner}", f"     - {test[('i', corner)]:.2f}", f"     - {test[('q', corner)]:.2f}"]
-    out += ["", f"The {len(samples)} mismatch samples at tt give the lower mission-mode gain a standard "
+    text = (f"The {len(samples)} mismatch samples at tt give the lower mission-mode gain a standard "
             f"deviation of {statistics.stdev(samples):.2f} dB, so the window is widened by "
             f"{spread:.2f} dB on each side. The gain window is **{low:.1f} to {high:.1f} dB**, which "
-            f"leaves {low - 20:.1f} dB to the specification's 20 dB limit."]
+            f"leaves {low - 20:.1f} dB to the specification's 20 dB limit.")
+    out += [""] + textwrap.wrap(text, 78, break_on_hyphens=False)
     return "\n".join(out) + "\n"
 
 

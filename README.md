@@ -23,14 +23,16 @@ carries a monitor mux.
 
 ## Results
 
-Both columns come from full runs of `signoff run signoff/frontend.toml` on
-2026-12-20, on the tree at commit e733d4c. The extracted column is the run that
-`.ci/run` made on a clean clone, with the core extracted by Magic from its
-drawn layout and the other blocks (bias, baseband amplifiers, LO mux) from
-their SPICE netlists. The schematic column is `make schematic-run`, the same
-run with the core simulated from its SPICE files. Each figure is the worst of
-the five corners (tt 1.8 V 27 C, ss 1.62 V and ff 1.98 V at -40 and 105 C),
-which is named, or of the 20 mismatch samples at typical.
+The extracted column is the clean-clone CI run of commit bf8eb00
+(2026-12-20): `signoff run signoff/frontend.toml` with the core extracted by
+Magic from its drawn layout and the other blocks (bias, baseband amplifiers,
+LO mux) from their SPICE netlists. The schematic column is `make
+schematic-run`, the same run with the core simulated from its SPICE files, on
+commit e733d4c, before the model, the controller's bench and flow and the
+shorter chain record; it was not repeated, so the new rows have no schematic
+figure. Each figure is the worst of the five corners (tt 1.8 V 27 C, ss 1.62 V
+and ff 1.98 V at -40 and 105 C), which is named, or of the 20 mismatch samples
+at typical.
 
 | Row | Limit | Schematic | Extracted core | Bench |
 |---|---|---|---|---|
@@ -42,6 +44,13 @@ which is named, or of the 20 mismatch samples at typical.
 | Test-LO minus mission gain, I / Q | within 3 dB | -1.23 / -1.21 dB (ss_cold) | -0.74 / -0.72 dB (ss_cold) | conv |
 | Supply current, mission window (tt only) | at most 13 mA | 3.92 mA | 3.92 mA | chain |
 | Gain under mismatch, lowest of 20 samples | at least 20 dB | 29.10 dB | 28.08 dB | iq |
+| Model minus transistors, conversion gain | within 1 dB | | -0.04 to +0.60 dB (ss_cold) | model |
+| Model's own conversion gain, lower of I and Q | at least 20 dB (project row) | | 25.99 dB (ss_hot) | model |
+| Controller testbench failures | none | | 0 of 7022 checks | ctrl_sim |
+| Controller outputs unknown after reset | none | | 0 | ctrl_sim |
+| Controller setup slack, slow and fast corners, 5 % derate | at least 0 ns | | 1.052 ns | ctrl_flow |
+| Controller hold slack, slow and fast corners, 5 % derate | at least 0 ns | | 0.253 ns | ctrl_flow |
+| Controller detailed-route violations | none | | 0 | ctrl_flow |
 | Servo phase margin | at least 45 degrees | 55.4 degrees (ff_cold) | 55.9 degrees (ff_cold) | servo |
 | ID2 after the supply ramp | 64 to 96 uA (project row) | 76.2 uA (ff_hot) | 76.0 uA (ss_hot) | servo |
 | ID2 after power-down | 64 to 96 uA (project row) | 76.2 uA (ff_hot) | 76.0 uA (ss_hot) | servo |
@@ -50,15 +59,26 @@ which is named, or of the 20 mismatch samples at typical.
 | Q relative to I at the outputs | 85 to 95 degrees (project row) | 90.25 (ss_cold) | 90.11 (ss_cold) | conv |
 | LO mux on-resistance, worst path | at most 570 ohm (project row) | 378 ohm (ss_cold) | 378 ohm (ss_cold) | lo_mux |
 | LO mux mode checks | no failure (project row) | 0 | 0 | lo_mux |
+| LO mux mode checks, ff_hot at 1.62 V | no failure (project row) | | 1 failure, not met | lo_mux |
 | LO mux device voltage, largest | at most 2.0 V (project row) | 1.990 V (ff_hot) | 1.990 V (ff_hot) | lo_mux |
 | LO mux junction forward bias, largest | at most 0.2 V (project row) | 0.117 V (ss_cold) | 0.117 V (ss_cold) | lo_mux |
 | Receiver DSB noise figure, estimate from .noise (tt) | at most 10 dB (stretch) | 8.01 dB | 7.52 dB | noise |
 | I/Q gain mismatch, sigma of 20 samples | at most 0.2 dB (stretch) | 0.40 dB | 0.35 dB | iq |
 
 The lo_mux bench simulates the LO mux and its mixer load from their SPICE
-files in both runs, so its figures are the same. Every binding row is met at
-every corner in both runs. The I/Q gain mismatch, a stretch row, is missed;
-the design notes say which devices set it.
+files in both runs, so its figures are the same. Every binding row of the
+specification is met at every corner. One project row is not met: run once
+at crossed corners outside CI, the LO mux leaked 117 uA through its disabled
+paths on fast devices at 105 C and 1.62 V, and that case is now the row
+`lo_mux_modes_low_supply`, which stands in `signoff/pending`. The I/Q gain
+mismatch, a stretch row, is missed. The design notes give the causes of both.
+
+The Verilog-A model (`model/frontend.va`) takes its parameters from block
+decks at each corner and runs the same mission-mode stimulus as the
+transistors. Its input P1dB is -21.6 dBm at tt (-17.9 to -24.4 dBm over the
+corners), where the transistors have compressed by 2.5 dB; their own P1dB is
+near -23 dBm. `doc/datasheet.rst` has the sweeps, the electrical table and the
+tester procedure with its gain window, 23.5 to 34.5 dB.
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`
 in the same CI run: zero DRC errors in the kit's KLayout deck and in Magic, an
@@ -68,9 +88,7 @@ the bias block around it, and both planted faults caught. The core measures
 
 ![core layout](doc/core_layout.png)
 
-What is not built yet stands in `signoff/pending`: the Verilog-A model, the
-controller's own bench and flow, two planted faults and the datasheet. The
-design notes (`doc/design_notes.rst`) keep the failures met so far, the
+The design notes (`doc/design_notes.rst`) keep the failures met so far, the
 attempts on missed rows and the departures from the plan, and
 `doc/design_review.rst` the review cases and their runs.
 
@@ -127,12 +145,14 @@ sign-off run's values and the sweeps into the datasheet's tables and curves
 (`RUN_SPEC` names the run's spec folder, `RUN_NAME` the words for it); it
 installs matplotlib into the venv.
 
-`.ci/run` on a clean clone with an empty HOME took 15 min 3 s of wall time and
-98 CPU-minutes (97.1 user, 1.2 system) on 8 cores (2026-12-20, commit
-e733d4c). Each bench run takes one thread, so the run folders' times give its
-CPU time. The longest bench is chain, 45 CPU-minutes over its five corners,
-of which the longest run (ss_hot) took 9 min 10 s. conv took 22 CPU-minutes,
-the 20 iq samples 21, and every other bench less than 4.
+`.ci/run` on a clean clone with an empty HOME took 24 min 56 s of wall time
+and 135 CPU-minutes (133.0 user, 1.8 system) on 8 cores (2026-12-20, commit
+bf8eb00). Each bench run takes one thread, and `make signoff` runs the two
+configurations side by side. The chain bench takes the most, 7.4
+CPU-minutes at tt alone under `signoff sim`. In the model bench the
+transistor transient takes 65 to 80 s of CPU at each corner and the model's
+own run 2 to 2.5 s. The planted baseband fault reruns the whole conv bench at
+every corner.
 
 ## Layout of the tree
 
