@@ -75,10 +75,12 @@ mismatch, a stretch row, is missed. The design notes give the causes of both.
 
 The Verilog-A model (`model/frontend.va`) takes its parameters from block
 decks at each corner and runs the same mission-mode stimulus as the
-transistors. Its input P1dB is -21.6 dBm at tt (-17.9 to -24.4 dBm over the
-corners), where the transistors have compressed by 2.5 dB; their own P1dB is
-near -23 dBm. `doc/datasheet.rst` has the sweeps, the electrical table and the
-tester procedure with its gain window, 23.5 to 34.5 dB.
+transistors. From `make p1db` on the tree of commit 782f217, its input P1dB
+is -21.6 dBm at tt (-17.9 to -24.4 dBm over the corners). A transistor
+transient at that level (tt, extracted core) has compressed by 2.5 dB, and
+the transistors' own P1dB is near -23 dBm. `doc/datasheet.rst` has the
+sweeps, the electrical table and the tester procedure with its gain window,
+23.5 to 34.5 dB, from the conv and iq runs of the CI run below.
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`
 in the same CI run: zero DRC errors in the kit's KLayout deck and in Magic, an
@@ -145,9 +147,11 @@ sign-off run's values and the sweeps into the datasheet's tables and curves
 (`RUN_SPEC` names the run's spec folder, `RUN_NAME` the words for it); it
 installs matplotlib into the venv.
 
-`.ci/run` on a clean clone with an empty HOME took 24 min 56 s of wall time
-and 135 CPU-minutes (133.0 user, 1.8 system) on 8 cores (2026-12-20, commit
-bf8eb00). Each bench run takes one thread, and `make signoff` runs the two
+`.ci/run` on a clean clone with an empty HOME took 21 min 41 s of wall time
+and 109 CPU-minutes (107.6 user, 1.5 system) on 8 cores (2026-12-20, commit
+0c89e2d, whose sign-off values are the same as those of bf8eb00 in every row).
+The run of bf8eb00 took 24 min 56 s and 135 CPU-minutes on the same machine.
+Each bench run takes one thread, and `make signoff` runs the two
 configurations side by side. The chain bench takes the most, 7.4
 CPU-minutes at tt alone under `signoff sim`. In the model bench the
 transistor transient takes 65 to 80 s of CPU at each corner and the model's
