@@ -63,7 +63,8 @@ module frontend(rf_in, lo_ip, lo_in, lo_qp, lo_qn, out_ip, out_in, out_qp, out_q
   // scale of the internal node that carries the tank inductor's current
   parameter real r_scale = 1k from (0:inf);
 
-  real id2, i_m2, common_i, common_q, tails_i, tails_q, i_i, i_q, switch_i, switch_q, pair_i, pair_q, if_i, if_q, out_i, out_q;
+  real id2, i_m2, i_i, i_q, switch_i, switch_q, pair_i, pair_q;
+  real if_i, if_q, common_i, common_q, tails_i, tails_q, out_i, out_q;
 
   analog function real diode;
     input v, i_spec, v_knee, n_ut;
@@ -84,8 +85,8 @@ module frontend(rf_in, lo_ip, lo_in, lo_qp, lo_qn, out_ip, out_in, out_qp, out_q
 
     // node x, voltage about its bias
     // M1 takes g_drive v(rf_in) less from x when rf_in rises, so ID2 grows.
-    // MP and M1 feed the bias current id2 as current sources, so a large
-    // swing moves the DC at x until M2's mean current is id2 again.
+    // The tank is DC-blocked, so a large swing moves the DC at x until M2's
+    // mean current, less what g_x carries, is id2 again.
     id2 = diode(0, i_spec, v_knee, n_ut);
     i_m2 = diode(V(x), i_spec, v_knee, n_ut);
     I(x) <+ -g_drive * V(rf_in) + (i_m2 - id2) + g_x * V(x) + c_x * ddt(V(x))
@@ -94,7 +95,6 @@ module frontend(rf_in, lo_ip, lo_in, lo_qp, lo_qn, out_ip, out_in, out_qp, out_q
     // tank inductor into its DC block, V(current_l) = r_scale i_l
     I(current_l) <+ (l_x / r_scale * ddt(V(current_l)) - V(x) + V(block)) / r_scale;
     I(block) <+ c_block * ddt(V(block)) - V(current_l) / r_scale;
-
 
     // gate differences behind the LO mux, V + tau_lo dV/dt = LO difference
     I(gates_i) <+ (V(gates_i) + tau_lo * ddt(V(gates_i)) - (V(lo_ip) - V(lo_in))) / r_scale;
