@@ -47,7 +47,6 @@ def front_variables(deck, netlist):
         variables[f"save_{role}"] = [device.probe("id") for device in found]
         saved += [device.probe(q) for device in found for q in ("id",) + transconductance]
     variables["save_op"] = saved
-
     return variables
 
 
@@ -131,12 +130,18 @@ def front_parameters(folder, log):
     return parameters, {"if_cm": if_cm, "x_bias": x_bias, "id2": id_m2, "gm2": gm_m2}
 
 
-def channel_gains(path):
-    """I and Q conversion gains in dB of a mission-mode record."""
+def receiver_record(path):
+    """Time and vectors of a record of rf_in and the four outputs, each of them present."""
     time, vectors = read_wrdata(path)
     for name in ("v(rf_in)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"):
         if name not in vectors:
             raise MeasurementError(f"{path}: no {name}")
+    return time, vectors
+
+
+def channel_gains(path):
+    """I and Q conversion gains in dB of a mission-mode record."""
+    time, vectors = receiver_record(path)
     rf = fit_tone(time, vectors["v(rf_in)"], model.RF_HZ, RF_CYCLES, END)
     gains = []
     for positive, negative in (("v(out_ip)", "v(out_in)"), ("v(out_qp)", "v(out_qn)")):
@@ -189,9 +194,8 @@ def block_parameters(folder, header, netlist):
     for channel in ("i", "q"):
         law = model.switch_law(parameters[f"h_{channel}"] * levels["id2"], parameters[f"g_cs_{channel}"],
                                parameters[f"g_cs_even_{channel}"])
-        for name in ("spec", "knee", "nut"):
-            key = {"spec": "i_spec", "knee": "v_knee", "nut": "n_ut"}[name]
-            parameters[f"sw_{name}_{channel}"] = law[key]
+        parameters.update({f"sw_spec_{channel}": law["i_spec"], f"sw_knee_{channel}": law["v_knee"],
+                           f"sw_nut_{channel}": law["n_ut"]})
 
     log = run(DECKS / "baseband.sp", folder, header, netlist, {}, params={"if_cm": levels["if_cm"]})
     (out_cm,) = require(echoed(log), ["op_out_cm"])

@@ -13,10 +13,9 @@ import sys
 import numpy as np
 
 from .errors import MeasurementError
-from .model_bench import DECKS, block_parameters, channel_gains, signoff_paths
+from .model_bench import DECKS, block_parameters, channel_gains, receiver_record, signoff_paths
 from .probed_run import run
 from .tone import conversion_gain_db
-from .wrdata import read_wrdata
 
 SOURCE_OHMS = 50.0
 LO_HZ = 2.44e9
@@ -82,11 +81,8 @@ def dft_amplitude(time, signal, frequency, start, stop, points=8192):
 
 
 def window_gains(path, start, stop):
-    """Lower of the I and Q conversion gains of the wanted tone over a window, by DFT."""
-    time, vectors = read_wrdata(path)
-    for name in ("v(rf_in)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"):
-        if name not in vectors:
-            raise MeasurementError(f"{path}: no {name}")
+    """I and Q conversion gains in dB of the wanted tone over a window, by DFT."""
+    time, vectors = receiver_record(path)
     rf = dft_amplitude(time, vectors["v(rf_in)"], WANTED_HZ, start, stop)
     return [conversion_gain_db(dft_amplitude(time, vectors[p] - vectors[n], WANTED_HZ - LO_HZ, start, stop), rf)
             for p, n in (("v(out_ip)", "v(out_in)"), ("v(out_qp)", "v(out_qn)"))]
