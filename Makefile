@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv chain test pytest signoff schematic-run datasheet clean
+.PHONY: all venv chain test pytest signoff schematic-run datasheet tester-window clean
 all: xschem cosim venv layout model
 
 include mk/xschem.mk
@@ -56,10 +56,23 @@ RUN_NAME ?= the signoff run in $(RUN_SPEC)
 datasheet: venv
 	$(VENV)/bin/pip install --quiet -e '.[docs]'
 	$(VENV)/bin/python doc/electrical.py table $(RUN_SPEC)/values.csv "$(RUN_NAME)" > doc/electrical.rst.part
-	$(VENV)/bin/python doc/electrical.py window $(RUN_SPEC)/values.csv "$(RUN_NAME)" > doc/gain_window.rst.part
 	mv -f doc/electrical.rst.part doc/electrical.rst
-	mv -f doc/gain_window.rst.part doc/gain_window.rst
 	$(VENV)/bin/python doc/curves.py $(RUN_SPEC) $(SWEEPS_DIR) doc
+
+# the tester's gain window at its own conditions, 27 C and 1.8 V: conv at the
+# three process corners, iq over the mismatch samples at tt; not part of CI
+TESTER_DIR := build/tester
+TESTER_NAME ?= make tester-window
+tester-window: all
+	rm -rf $(TESTER_DIR)
+	mkdir -p $(TESTER_DIR)
+	signoff sim signoff/frontend.toml conv --corner tt,ss_hot,ff_hot --at vdd=1.8 --at temp=27 \
+		--out $(TESTER_DIR)/process -j 3 > $(TESTER_DIR)/process.log 2>&1
+	signoff sim signoff/frontend.toml iq --corner tt --samples 20 \
+		--out $(TESTER_DIR)/mismatch -j 4 > $(TESTER_DIR)/mismatch.log 2>&1
+	$(VENV)/bin/python doc/electrical.py window $(TESTER_DIR)/process/spec/values.csv \
+		$(TESTER_DIR)/mismatch/spec/values.csv "$(TESTER_NAME)" > doc/gain_window.rst.part
+	mv -f doc/gain_window.rst.part doc/gain_window.rst
 
 clean:
 	rm -rf build

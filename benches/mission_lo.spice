@@ -11,6 +11,7 @@ vtest_q test_q_s 0 dc 0
 rmission mission_s mission 1k
 rtest_i test_i_s test_i 1k
 rtest_q test_q_s test_q 1k
-rpd pd 0 1k
+vpd pd_s 0 dc 0
+rpd pd_s pd 1k
 
 xlomux lo_ip lo_in lo_qp lo_qn g_ip g_in g_qp g_qn mission test_i test_q pd vsw vdd 0 lo_mux
