@@ -8,9 +8,11 @@ xmtn sn vtail vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8
 + ad=2.32 as=2.32 pd=20.64 ps=20.64
 
 * input pair, gm near 1.9 mS at 160 uA each
-xmip out_n in_p sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
+* lvt, because the IF common mode less a regular pair's V_GS left the tails
+* 20 mV above V_DSAT at ss_hot
+xmip out_n in_p sp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmin out_p in_n sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
+xmin out_p in_n sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * degeneration, about 1 kohm between the sources

@@ -2,39 +2,62 @@
 .subckt bias ibias vg_lna vg_p vtail x vsw mon mon_x mon_g mon_t pd vdd vss
 
 * wide-swing cascode reference, 100 uA in 5 units of 2/1
-* 2.5 kohm lifts the cascode gates 0.25 V above vtail
+* The pin reaches the diode node through 2.5 kohm, which keeps the pad's
+* capacitance out of the reference's loop.
 xrc ibias vtail vss sky130_fd_pr__res_high_po w=0.69 l=4.19
-xmcr vtail ibias d0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5
+xmcr vtail vcas d0 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=5
 + ad=1.74 as=1.74 pd=13.74 ps=13.74
 xm0 d0 vtail vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5
 + ad=1.74 as=1.74 pd=13.74 ps=13.74
 
+* cascode bias, from its own branch
+* An uncascoded copy feeds it, so the reference starts before vcas is up.
+xmb0 pb vtail vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmbc vcas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+* A regular-Vt diode at 8 times the cascodes' density over lvt cascodes
+* leaves xm0 and xmq0 0.32 to 0.50 V, 120 to 210 mV above V_DSAT at the corners.
+xmcc vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* quarter-density gate for the MP replica's sink and the OTA tail, 20 uA
+xmnp vn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4
++ ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
+
 * MP replica, 4 of the 40 MP fingers over two of the Rp units in series, fed
-* about 265 uA at typical for IB near 2.65 mA
-* No cascode on this sink, because vg_p falls to 0.24 V at ss_cold.
-xmp0 vg_p vtail vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12
-+ ad=3.48 as=4.06 pd=27.48 ps=32.06
+* about 265 uA for IB near 2.65 mA
+* vg_p falls to 0.24 V at ss_cold and 0.32 V at ss_hot, which leaves no room
+* for a cascode and too little for the reference's density, so the sink runs
+* at a quarter of it.
+xmp0 vg_p vn vss vss sky130_fd_pr__nfet_01v8 w=212 l=2 nf=53
++ ad=31.32 as=31.32 pd=231.66 ps=231.66
 xmpr vg_p vg_p spr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74
 xrr1 vdd rr1 vss sky130_fd_pr__res_high_po_2p85 l=6.05
 xrr2 rr1 spr vss sky130_fd_pr__res_high_po_2p85 l=6.05
 
-* PMOS reference, one unit (20 uA)
-xmcq pg ibias dq vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
+* PMOS reference, one unit (20 uA), at the reference's V_DS
+xmcq pg vcas dq vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmq0 dq vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* long and wide, so the 1:4 copy for the replica adds little to ID2's spread
-xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long and wide, so the 1:4 copy for the replica adds little to ID2's spread;
+* W/L of 8 keeps the overdrive low enough for the followers' sources at ss_cold
+xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4
++ ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * replica of M2 and the switch replica above it, at the ID2 target of 80 uA
 * A full copy, because with one finger the replica's mismatch alone moved ID2 by
 * 9 % (sigma). Its cascode takes vsw, so it sits at M2's V_DS at every corner.
-xmrs rep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4
-+ ad=4.64 as=6.96 pd=36.64 ps=54.96
-xmsr rep vsw drep vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
-+ ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmrs rep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16
++ ad=18.56 as=20.88 pd=132.64 ps=149.22
+xmsr rep vsw drep vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2r drep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
 
@@ -44,25 +67,29 @@ xcs xf vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * level shifters, so the OTA pair sits near 1 V where an NMOS pair and its tail have room
 * Their offset adds straight to the servo's, so they are large: at 1 um by
-* 4 um the two followers alone moved ID2 by about 10 % (sigma).
-xmsa sa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfa vss xf sa sa sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2
-+ ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmsb sb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfb vss rep sb sb sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2
-+ ad=2.32 as=4.64 pd=16.58 ps=33.16
+* 4 um the two followers alone moved ID2 by about 10 % (sigma). Their V_SG
+* stays low at W/L 32, so the sources keep 0.3 V at ss_cold.
+xmsa sa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfa vss xf sa sa sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8
++ ad=9.28 as=11.6 pd=66.32 ps=82.9
+xmsb sb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfb vss rep sb sb sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8
++ ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* servo OTA, NMOS pair on 1.25 uA
+* servo OTA, lvt NMOS pair on about 1.7 uA
 * x on the diode side, so a high x raises vg_lna and M1 takes more of IB
-xmot tail vtail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The input common mode moves 0.55 V over the corners with the followers'
+* V_SG. The lvt pair keeps the tail 0.29 V up at ff_hot, where it is lowest,
+* and the pair 0.13 V across at ss_cold, where it is highest.
+xmot tail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair and load sized for offset; the load stays small, because its gate
 * capacitance sets the mirror pole, which must stay well above the loop's 2 MHz
-xmoa oa sa tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2
+xmoa oa sa tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmob vc sb tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2
+xmob vc sb tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmla oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,6 +112,8 @@ xsw_c vc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 xsw_p vg_p pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw_q pg pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_n vn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * monitor mux, node x behind 20 kohm

@@ -247,7 +247,7 @@ def include_path(name, folder, root):
     return Path(folder) / name if (Path(folder) / name).exists() else Path(root) / name
 
 
-def _deck_files(path, root, seen=()):
+def deck_files(path, root, seen=()):
     """The text of a deck and of every file it includes, the deck first, with $ROOT given."""
     path = Path(path)
     try:
@@ -263,11 +263,11 @@ def _deck_files(path, root, seen=()):
         name = include_path(match[1], path.parent, root)
         if name.resolve() in seen or name.resolve() == path.resolve():
             raise MeasurementError(f"{path} includes {name} again")
-        files += _deck_files(name, root, (*seen, path.resolve()))
+        files += deck_files(name, root, (*seen, path.resolve()))
     return files
 
 
-def _top_instances(text, cell):
+def top_instances(text, cell):
     """Instances of a subcircuit placed outside any subcircuit and outside .control."""
     found, depth, control = [], 0, False
     for number, line in _logical_lines(text):
@@ -301,10 +301,10 @@ def bench_devices(deck, netlist, cell="core", root="."):
         raise MeasurementError(f"{netlist}: {error.strerror}") from error
     cell = cell.lower()
     placed = []
-    for path, text in _deck_files(deck, Path(root).resolve()):
+    for path, text in deck_files(deck, Path(root).resolve()):
         for name, subckt in parse_netlist(text).items():
             subckts.setdefault(name, subckt)
-        placed += _top_instances(text, cell)
+        placed += top_instances(text, cell)
     if len(placed) != 1:
         raise MeasurementError(f"{deck} places {len(placed)} instances of {cell}, not one")
     return flatten(subckts, cell, placed[0].name)
