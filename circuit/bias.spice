@@ -115,6 +115,13 @@ xsw_q pg pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_n vn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* In power-down x and rep rise to vdd, which leaves the followers off and
+* their sources floating high. The pair then conducts from both loads into vc,
+* 43 uA at tt, unless its gates are held low.
+xsw_sa sa pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_sb sb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * monitor mux, node x behind 20 kohm
 xrmx x xm vss sky130_fd_pr__res_high_po w=0.35 l=20.55
