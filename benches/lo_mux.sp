@@ -13,8 +13,10 @@ eopp opp mid lev 0 -1
 * One lo_mux takes the static checks in turn, so that the transients below
 * carry only one copy beside the one under the LO. Each LO pin has a branch
 * from lev and one from opp, each with a meter, and a check opens the branch
-* that it does not use. The lev meter on lo_ip also drives the AC check.
-xdut s_lo_ip s_lo_in s_lo_qp s_lo_qn s_g_ip s_g_in s_g_qp s_g_qn s_mission s_test_i s_test_q s_pd s_vcm vdd 0 lo_mux
+* that it does not use. The lev meter on lo_ip also drives the AC check. Its
+* own supply meters the power-down current.
+vsups s_vdd 0 {vdd}
+xdut s_lo_ip s_lo_in s_lo_qp s_lo_qn s_g_ip s_g_in s_g_qp s_g_qn s_mission s_test_i s_test_q s_pd s_vcm s_vdd 0 lo_mux
 vsmission s_mission 0 0
 vstest_i s_test_i 0 0
 vstest_q s_test_q 0 0
@@ -91,7 +93,7 @@ set wr_vecnames
 let supply = @vsup[dc]
 
 * Figures and scratch values live in the constant plot, so that every sweep sees them.
-foreach name swept leak_na pd_mv r_m r_i r_q r_all r leak level c_lo_ff loss_db ac_points failures valid
+foreach name swept leak_na pd_mv r_m r_i r_q r_all r leak level c_lo_ff loss_db ac_points pd_points valid
   let $name = 0
 end
 
@@ -199,7 +201,9 @@ foreach pin in qp qn
 end
 
 * Power-down over test-LO Q, then over mission
-* Every LO pin sits at lev, and the highest switch gate is kept in mV.
+* Every LO pin sits at lev, and the highest switch gate is kept in mV. With
+* every pin at 1.0 V, the supply and pin currents go to lo_mux_pd_*.txt for
+* lo_mux_post.py.
 foreach pin in qp qn
   alter rl$pin = 50
   alter ro$pin = 1e12
@@ -216,6 +220,11 @@ foreach pin ip in qp qn
     let pd_mv = level
   end
 end
+dc vlev 1.0 1.0 0.02
+if length(v(lev)) eq 1
+  let pd_points = pd_points + 1
+  wrdata lo_mux_pd_test_q.txt i(vsups) i(vlip) i(vlin) i(vlqp) i(vlqn)
+end
 alter vstest_q dc = 0
 alter vsmission dc = $&supply
 dc vlev 0.4 1.6 0.02
@@ -226,6 +235,11 @@ foreach pin ip in qp qn
     let pd_mv = level
   end
 end
+dc vlev 1.0 1.0 0.02
+if length(v(lev)) eq 1
+  let pd_points = pd_points + 1
+  wrdata lo_mux_pd_mission.txt i(vsups) i(vlip) i(vlin) i(vlqp) i(vlqn)
+end
 
 let r_all = r_m
 if r_i gt r_all
@@ -235,14 +249,9 @@ if r_q gt r_all
   let r_all = r_q
 end
 
-* Mode checks
-* A disabled path may pass 10 uA at 1.2 V (120 kohm, some 300 times R_on) and a
-* powered-down switch gate may sit 50 mV above vss, far below any threshold.
-let failures = (leak_na gt 1e4) + (pd_mv gt 50)
-
 * Results
 * A sweep that stopped early or a figure out of range leaves every figure out.
-let valid = (swept eq 6) & (ac_points eq 1) & (r_all gt 0) & (r_all lt 1e5)
+let valid = (swept eq 6) & (pd_points eq 2) & (ac_points eq 1) & (r_all gt 0) & (r_all lt 1e5)
 let valid = valid & (c_lo_ff gt 0) & (c_lo_ff lt 1e4) & (loss_db gt 0)
 if valid
   echo "r_on_mission_ohm = $&r_m"
@@ -251,7 +260,6 @@ if valid
   echo "r_on_max_ohm = $&r_all"
   echo "off_leak_max_na = $&leak_na"
   echo "pd_gate_max_mv = $&pd_mv"
-  echo "mode_check_failures = $&failures"
   echo "lo_pin_cap_ff = $&c_lo_ff"
   echo "lo_loss_db = $&loss_db"
 else

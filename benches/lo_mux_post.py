@@ -1,4 +1,4 @@
-"""Largest terminal voltage and junction forward bias on lo_mux devices with the LO running."""
+"""lo_mux device stress with the LO running, and its supply and LO pin currents in power-down."""
 import os
 import sys
 from pathlib import Path
@@ -10,6 +10,12 @@ from frontend_measure.stress import (Waveforms, largest_junction_forward_bias,
 
 MODES = ("mission", "test_i", "test_q")
 INSTANCE = "xlomux"
+
+# Power-down points of the static fixture, every LO pin at 1.0 V
+POWER_DOWN_MODES = ("test_q", "mission")
+POWER_DOWN_LEVEL = 1.0
+SUPPLY_METER = "i(vsups)"
+PIN_METERS = ("i(vlip)", "i(vlin)", "i(vlqp)", "i(vlqn)")
 
 # The deck keeps 3 to 8 ns of each run, at steps of at most 10 ps.
 START = 3e-9
@@ -38,8 +44,33 @@ def lo_mux_devices(netlist_path):
     return flatten(subckts, "lo_mux", INSTANCE, nodes, spice_names=True)
 
 
+def power_down_currents(folder):
+    """Supply current drawn and summed LO pin current, in A, the larger of each over both records.
+
+    A meter reads the current into its source's positive node, so the supply
+    that feeds the lo_mux reads negative.
+    """
+    supply = pins = None
+    for mode in POWER_DOWN_MODES:
+        path = folder / f"lo_mux_pd_{mode}.txt"
+        level, vectors = read_wrdata(path)
+        if level.size != 1 or abs(level[0] - POWER_DOWN_LEVEL) > 1e-6:
+            raise MeasurementError(f"{path}: expected one point at {POWER_DOWN_LEVEL} V, found {level.tolist()}")
+        missing = [name for name in (SUPPLY_METER, *PIN_METERS) if name not in vectors]
+        if missing:
+            raise MeasurementError(f"{path}: no {', '.join(missing)}")
+        mode_supply = -float(vectors[SUPPLY_METER][0])
+        mode_pins = sum(abs(float(vectors[name][0])) for name in PIN_METERS)
+        print(f"lo_mux_post: power-down over {mode}, supply {mode_supply * 1e9:.2f} nA, "
+              f"LO pins {mode_pins * 1e9:.2f} nA")
+        supply = mode_supply if supply is None else max(supply, mode_supply)
+        pins = mode_pins if pins is None else max(pins, mode_pins)
+    return supply, pins
+
+
 def main():
     folder = environment("SIGNOFF_DIR")
+    supply, pins = power_down_currents(folder)
     devices = lo_mux_devices(environment("SIGNOFF_NETLIST"))
     voltage = forward = None
     for mode in MODES:
@@ -55,6 +86,8 @@ def main():
 
     print(f"device_voltage_max_v = {voltage.volts:.4f}")
     print(f"junction_forward_max_v = {max(forward.volts, 0.0):.4f}")
+    print(f"pd_supply_na = {supply * 1e9:.3f}")
+    print(f"pd_lo_pin_na = {pins * 1e9:.3f}")
 
 
 if __name__ == "__main__":

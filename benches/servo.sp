@@ -18,13 +18,18 @@ rs src rf_in 50
 cpad rf_in 0 300f
 xls rf_in 0 inductor_q10
 
-* LO gates held at the common mode
+* LO pins held at the common mode, through the LO mux in mission mode
+* The mux pulls vsw to vss in power-down and lets it back through its filter,
+* which the restart must see.
 vlo lo 0 dc 1.0 pwl(0 0 2u 1.0)
-rlip lo g_ip 50
-rlin lo g_in 50
-rlqp lo g_qp 50
-rlqn lo g_qn 50
-.include benches/lo_common_mode.spice
+rlip lo lo_ip 50
+rlin lo lo_in 50
+rlqp lo lo_qp 50
+rlqn lo lo_qn 50
+rmission vdd mission 1k
+rtest_i test_i 0 1k
+rtest_q test_q 0 1k
+xlomux lo_ip lo_in lo_qp lo_qn g_ip g_in g_qp g_qn mission test_i test_q pd vsw vdd 0 lo_mux
 
 * loop broken at the sense input, which is 40 kohm against 1/gm2 at x
 vinj xsense x dc 0 ac 0

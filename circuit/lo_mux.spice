@@ -52,15 +52,32 @@ xcqn vcm_lo g_qn et et_b nbias vdd vss lo_mux_tg
 * every mode. The corner near 7 MHz leaves about 2 mV of test-tone ripple. With
 * 44 kohm (1.8 MHz) the clamp current's small DC part moved vcm_lo by 7 mV over
 * some 300 ns after a mode change, and the test-mode IF offset with it.
-xrcm lo_ip vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=10.5  $ about 11 kohm
+xrcm lo_ip vcm_r vss sky130_fd_pr__res_high_po_0p35 l=9.5  $ about 10.4 kohm, cut from 11.4 so that the switch's resistance and capacitance leave the corner in place
 xccm vcm_lo vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF
+
+* Power-down
+* vcm_lo is pulled to vss, so both switch replicas and the mirror diode M2
+* turn off. A switch opens the filter from lo_ip first, because grounding
+* vcm_lo through the resistor alone would draw 91 uA from lo_ip. The switch
+* carries the filter's LO current, and smaller ones rectified it: at W=16 the
+* test-mode clamp level rose 2 mV at ss_cold.
+xscn vcm_r pd_b vcm_lo vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lets vcm_lo follow lo_ip below 0.6 V in the bench's sweeps
+xscp vcm_r pd_sw vcm_lo vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74  $ 140 to 330 ohm at 1 V, lvt because a regular pfet is off there at ss_cold
+xpcm vcm_lo pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the 2 pF in about 5 ns
+* The switch's gate picks up the LO ripple on vcm_r. Driven from the pd pin
+* through 1 kohm, the first one (W=16) took pd 16 mV below vss, 2.0 V across
+* the pd inverter's pfet at 1.98 V, so the gate has a strong driver of its own.
+xdsw pd_b pd_sw vdd vss lo_mux_drv
 
 * Well bias for the switch pfets
 * About 0.8 vdd. A lower bias lets the test tone's peak forward-bias the pfet
 * junctions at ss, and a higher one lets the wells' swing at ff put more than
-* 2 V on their junction to the substrate.
+* 2 V on their junction to the substrate. In power-down the divider opens at
+* the bottom, and the wells rise to vdd, above LO pins at 1.0 V, with no
+* current drawn.
 xrb1 vdd nbias vss sky130_fd_pr__res_high_po_0p35 l=25  $ about 25 kohm, 16 uA at 1.98 V keeps the wells' settling near 30 ns
-xrb2 nbias vss vss sky130_fd_pr__res_high_po_0p35 l=100  $ about 100 kohm
+xrb2 nbias nbias_low vss sky130_fd_pr__res_high_po_0p35 l=100  $ about 100 kohm
+xbpd nbias_low pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few kohm under the 100 kohm
 xcb nbias vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ about 0.13 pF against the wells' LO current
 
 * Pull-downs
@@ -96,28 +113,30 @@ xdw vss nw sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60  $ pfet
 * Gate driver
 * Strong, so that the resistor feed and the MIM leave its output within a few
 * mV of its rail. The nfet is drawn as two fingers, because a single 4 um
-* finger sends ngspice into gmin stepping at every DC point at ff_cold.
+* finger sends ngspice into gmin stepping at every DC point at ff_cold. Its
+* pfet and the logic's are drawn at L=0.18, because at L=0.15 they leaked
+* 10.7 uA in power-down at ff_hot.
 .subckt lo_mux_drv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ about 150 ohm on
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ balances the nfet
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ balances the nfet
 .ends lo_mux_drv
 
 * Logic
 .subckt lo_mux_inv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static logic
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ balances the nfet
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ balances the nfet
 .ends lo_mux_inv
 
 .subckt lo_mux_nand2 a b y vdd vss
 xna y a mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ balances the nfets
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ balances the nfets
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ balances the nfets
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ balances the nfets
 .ends lo_mux_nand2
 
 .subckt lo_mux_nor2 a b y vdd vss
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static logic
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static logic
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two in series
-xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two in series
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two in series
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two in series
 .ends lo_mux_nor2
