@@ -1,8 +1,5 @@
 import fnmatch
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -128,21 +125,11 @@ def test_missing_netlist_fails(tmp_path):
         bench_devices(DECK, tmp_path / "cells.spice", root=CASES)
 
 
-def test_ngspice_reports_a_reversed_channel_as_conducting(tmp_path):
+def test_ngspice_reports_a_reversed_channel_as_conducting(kit_deck):
     # drain_current adds the parts' [id] with no sign, which holds only if
     # ngspice reports a channel drawn the other way round as conducting forward.
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk or not (Path(pdk) / "sky130A").is_dir():
-        pytest.fail("PDK_ROOT does not hold sky130A")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (tmp_path / "sky130A").symlink_to(Path(pdk) / "sky130A")
-    shutil.copy(CASES / "reversed_finger.sp", tmp_path)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "reversed_finger.sp"], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    output = kit_deck(CASES / "reversed_finger.sp")
+    values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
     assert sorted(values) == ["forward_branch", "forward_id", "reversed_branch", "reversed_id"]
     # both supplies deliver the same current into the two devices
     assert values["forward_branch"] == pytest.approx(values["reversed_branch"], rel=1e-6)

@@ -1,6 +1,4 @@
-import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -196,23 +194,10 @@ def test_labels():
 
 # ngspice's sign conventions on a known case
 
-def run_signs(tmp_path):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk or not (Path(pdk) / "sky130A").is_dir():
-        pytest.fail("PDK_ROOT does not hold sky130A")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (tmp_path / "sky130A").symlink_to(Path(pdk) / "sky130A")
-    shutil.copy(CASES / "signs.sp", tmp_path)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "signs.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return done.stdout
 
 
-def test_ngspice_signs_on_a_known_case(tmp_path):
-    log = run_signs(tmp_path)
+def test_ngspice_signs_on_a_known_case(kit_deck):
+    log = kit_deck(CASES / "signs.sp")
     parts = {name: device(name, model) for name, model in
              (("xnf", NFET), ("xnr", NFET), ("xpf", PFET), ("xpr", PFET), ("xnt", NFET))}
     vectors = [part.probe(quantity) for part in parts.values() for quantity in ("vds", "vdsat", "id")]
