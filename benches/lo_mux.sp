@@ -131,7 +131,8 @@ foreach pin ip in qp qn
 end
 
 * Mission, off paths
-* Every disabled path ends on lo_ip, so the lo_ip meter carries all their leakage.
+* Every disabled path ends on lo_ip, so the lo_ip meter carries all their
+* leakage. It also carries the replica divider's 2 Mohm, 0.8 uA at 1.6 V.
 foreach pin in qp qn
   alter rl$pin = 1e12
   alter ro$pin = 50
@@ -159,12 +160,12 @@ dc vlev 0.4 1.6 0.02
 let swept = swept + (length(v(lev)) eq 61)
 let r_i = vecmax((v(s_g_ip) - v(s_lo_ip)) / 20u)
 foreach pin qn in
-  let r = vecmax((v(s_g_$pin) - v(s_vcm)) / 20u)
+  let r = vecmax((v(s_g_$pin) - v(xdut.vcm)) / 20u)
   if r gt r_i
     let r_i = r
   end
 end
-let r = vecmax((v(s_vcm) - v(s_g_qp)) / 40u)
+let r = vecmax((v(xdut.vcm) - v(s_g_qp)) / 40u)
 if r gt r_i
   let r_i = r
 end
@@ -184,12 +185,12 @@ dc vlev 0.4 1.6 0.02
 let swept = swept + (length(v(lev)) eq 61)
 let r_q = vecmax((v(s_g_qp) - v(s_lo_ip)) / 20u)
 foreach pin ip in
-  let r = vecmax((v(s_g_$pin) - v(s_vcm)) / 20u)
+  let r = vecmax((v(s_g_$pin) - v(xdut.vcm)) / 20u)
   if r gt r_q
     let r_q = r
   end
 end
-let r = vecmax((v(s_vcm) - v(s_g_qn)) / 40u)
+let r = vecmax((v(xdut.vcm) - v(s_g_qn)) / 40u)
 if r gt r_q
   let r_q = r
 end

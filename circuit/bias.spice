@@ -56,8 +56,8 @@ xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4
 * 9 % (sigma). Its cascode takes vsw, so it sits at M2's V_DS at every corner.
 xmrs rep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16
 + ad=18.56 as=20.88 pd=132.64 ps=149.22
-xmsr rep vsw drep vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmsr rep vsw drep vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
 xm2r drep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
 

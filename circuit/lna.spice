@@ -28,13 +28,14 @@ xcgp vg_p vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * L 0.35 against drain-induced barrier lowering; weak inversion at ID2 near 80 uA
 xm2 dm2 x vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
-* replica of a switch pair at the LO common mode (vsw) above M2
+* replica of a switch pair above M2, its gate a step below the LO common mode
 * It holds M2's drain near where the switches hold M3's. In weak inversion a
-* 0.3 V difference alone cost 13 % of ID3. At a quarter of the pair's width it
-* sits about 60 mV lower, because at ff_hot x is only 0.5 V and a full-width
-* replica kept 15 mV of V_DS - V_DSAT there; M2 then runs about 3 % below M3.
-xmc x vsw dm2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 0.3 V difference alone cost 13 % of ID3. The gate (vsw) sits at 0.95 of the
+* LO common mode, because at ff_hot x is only 0.5 V and at 1.0 V the replica
+* kept 15 mV of V_DS - V_DSAT there. A quarter-width replica gave the same
+* headroom but held M2's current below about 0.4 mA on large inputs.
+xmc x vsw dm2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 
 * damper at x

@@ -42,28 +42,37 @@ xdqp lo_qp g_ip vss vdd nbias vdd vss lo_mux_tg
 xdqn lo_qn g_qn vss vdd nbias vdd vss lo_mux_tg
 
 * Common-mode clamps
-xcip vcm_lo g_ip tq tq_b nbias vdd vss lo_mux_tg
-xcin vcm_lo g_in et et_b nbias vdd vss lo_mux_tg
-xcqp vcm_lo g_qp ti ti_b nbias vdd vss lo_mux_tg
-xcqn vcm_lo g_qn et et_b nbias vdd vss lo_mux_tg
+xcip vcm g_ip tq tq_b nbias vdd vss lo_mux_tg
+xcin vcm g_in et et_b nbias vdd vss lo_mux_tg
+xcqp vcm g_qp ti ti_b nbias vdd vss lo_mux_tg
+xcqn vcm g_qn et et_b nbias vdd vss lo_mux_tg
 
 * Common-mode filter
-* vcm_lo is the clamp level in test mode and the switch replicas' gate bias in
-* every mode. The corner near 7 MHz leaves about 2 mV of test-tone ripple. With
-* 44 kohm (1.8 MHz) the clamp current's small DC part moved vcm_lo by 7 mV over
-* some 300 ns after a mode change, and the test-mode IF offset with it.
+* vcm is the clamp level in test mode. The corner near 7 MHz leaves about 2 mV
+* of test-tone ripple. With 44 kohm (1.8 MHz) the clamp current's small DC
+* part moved vcm by 7 mV over some 300 ns after a mode change, and the
+* test-mode IF offset with it.
 xrcm lo_ip vcm_r vss sky130_fd_pr__res_high_po_0p35 l=9.5  $ about 10.4 kohm, cut from 11.4 so that the switch's resistance and capacitance leave the corner in place
-xccm vcm_lo vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF
+xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF
+
+* Switch replicas' gate line
+* 0.95 of the LO common mode, so that the replicas above M2 and in the servo
+* keep 50 mV of V_DS - V_DSAT at ff_hot, where x is only 0.5 V. A ratio of
+* like resistors holds the step over the corners. The divider's 0.5 uA drops
+* 5 mV on the filter resistor.
+xrsa vcm vcm_lo vss sky130_fd_pr__res_high_po_0p35 l=91  $ about 96 kohm
+xrsb vcm_lo vss vss sky130_fd_pr__res_high_po_0p35 l=1729  $ 19 times xrsa
+xcsw vcm_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF, 90 ns with the divider, holds the replica gates against x
 
 * Power-down
 * vcm_lo is pulled to vss, so both switch replicas and the mirror diode M2
 * turn off. A switch opens the filter from lo_ip first, because grounding
-* vcm_lo through the resistor alone would draw 91 uA from lo_ip. The switch
+* the filter through its resistor would draw 91 uA from lo_ip. The switch
 * carries the filter's LO current, and smaller ones rectified it: at W=16 the
 * test-mode clamp level rose 2 mV at ss_cold.
-xscn vcm_r pd_b vcm_lo vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lets vcm_lo follow lo_ip below 0.6 V in the bench's sweeps
-xscp vcm_r pd_sw vcm_lo vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74  $ 140 to 330 ohm at 1 V, lvt because a regular pfet is off there at ss_cold
-xpcm vcm_lo pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the 2 pF in about 5 ns
+xscn vcm_r pd_b vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lets vcm follow lo_ip below 0.6 V in the bench's sweeps
+xscp vcm_r pd_sw vcm vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74  $ 140 to 330 ohm at 1 V, lvt because a regular pfet is off there at ss_cold
+xpcm vcm_lo pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the replica line in about 5 ns, and vcm through the divider
 * The switch's gate picks up the LO ripple on vcm_r. Driven from the pd pin
 * through 1 kohm, the first one (W=16) took pd 16 mV below vss, 2.0 V across
 * the pd inverter's pfet at 1.98 V, so the gate has a strong driver of its own.

@@ -228,10 +228,13 @@ Tester procedure
    another 25 us before measuring gain.
 6. A part passes when both test-mode gains lie in the gain window below.
 
-The window comes from the conv runs of the CI run: the test-mode gain of each
-channel is its mission-mode gain plus its test-mode delta at each corner. The
-spread of the mission-mode gain over the 20 mismatch samples at tt (iq runs of
-the same run) widens it on both sides, on the assumption that mismatch moves
-test mode as it moves mission mode.
+The window is taken at the tester's own conditions, 27 C and 1.8 V, by ``make
+tester-window``: conv at the tt, ss and ff process corners (with high
+resistors and capacitors on ss and low on ff), where the test-mode gain of
+each channel is its mission-mode gain plus its test-mode delta, and iq over
+the 20 mismatch samples at tt, whose spread widens the window on both sides.
+That widening assumes that mismatch moves test mode as it moves mission mode.
+The supply and temperature corners of the electrical table are left out,
+because a tester never applies them. Both runs simulate the extracted core.
 
 .. include:: gain_window.rst

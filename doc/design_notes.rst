@@ -211,7 +211,75 @@ every DC point at ff_cold, so the pull-downs are drawn at L 0.18.
 In the clean-clone CI run of 2026-12-20 (lo_mux and its mixer load from their
 schematics) the largest device voltage is 1.990 V at ff_hot against 2.0 V,
 and the largest junction forward bias 0.117 V at ss_cold against 0.2 V. The
-well divider draws 14 to 16 uA in every mode, power-down included.
+well divider draws 14 to 16 uA in mission and test modes, and opens in
+power-down (see below).
+
+LO mux at low supply (finding 16)
+---------------------------------
+
+Run once at crossed corners, the LO mux leaked 117 uA into lo_ip through its
+disabled paths on ff at 105 C with a 1.62 V supply, where the bench holds a
+pin at 1.6 V against the others at 0.4 V. The review took the pfet wells at
+0.8 vdd (1.3 V) for the cause. They are not. With a pin at 1.6 V and its gate
+at vdd, each disabled lvt pfet has only 20 mV of gate drive the wrong way and
+conducts about 10 uA below threshold, and five paths end on lo_ip (the test-Q
+path, the lo_qp dummy and three clamps). The junctions carry about 10 pA. The
+row ``lo_mux_modes_low_supply`` stays missed at 118 uA. Three attempts, each
+on copies of the LO mux at ff_hot and 1.62 V with the wells driven from ideal
+sources:
+
+1. Every well at 1.58 V and at 1.62 V: 56 and 50 uA. A well at 1.6 V also
+   raised the worst on-resistance at ss_cold from 378 to 491 ohm and the LO
+   loss from 0.65 to 0.75 dB.
+2. The enabled paths' wells near 1.0 V and the disabled paths' wells at vdd:
+   50 uA, with the on-resistance at ss_cold improved to 301 to 325 ohm.
+3. The same wells with the pfets at L 0.5 (W 112 to 136): 7.6 to 9.5 uA, and
+   6.7 uA at the best point (W 120, the nfet at W 10, regular-Vt dummies).
+   The LO loss at ss_cold grew to 0.79 to 1.0 dB and the pin load to 175 to
+   197 fF (161 to 169 fF today). The enabled wells' junctions were then
+   forward-biased by 0.213 V against the 0.2 V row, and the disabled wells
+   need a level between about 1.58 V (at a 1.62 V supply; 1.53 V gave
+   10.2 uA) and 1.72 V (at 1.98 V; 1.78 V put 2.04 V on the device-voltage
+   row). A current from vtail into a poly resistor moves -15 to +14 % over the
+   corners before its temperature coefficient, so it cannot hold that window.
+   At L 0.7 (W 216) the leak fell to 3.9 to 5.3 uA, with 1.1 to 1.5 dB of loss.
+
+A regular-Vt pfet leaks 13 times less but has about 4.6 kohm at 1.0 V at
+ss_cold. What is left is a gate level above vdd for the disabled pfets, or
+longer pfets with a well reference that holds 1.58 to 1.72 V. The static
+sweep is harsher than operation at 1.62 V, where only the test tone's peak
+reaches 1.6 V and the mission LO stays below 1.4 V, but the row is kept as
+it stands.
+
+Power-down current (findings 17 and 26)
+---------------------------------------
+
+The power_down bench asserts pd from the operating point with the LO pins
+held at 1.0 V and averages the supply current over the last 200 ns of a
+400 ns record, refusing a record whose two halves differ by more than 1 nA.
+As first built the IP drew 79.9 uA at ff_hot and 14.5 uA at tt. MP's lvt
+channel leaked through the switch replica into M2, the LO mux's well divider
+drew 16 uA, and once the replicas were off the servo OTA's pair conducted from
+both its loads into vc (43 uA at tt), because its followers turned off and
+their sources floated up.
+
+In power-down the LO mux now opens the vcm_lo filter from lo_ip with a series
+switch and pulls vcm_lo (vsw) to vss, so both switch replicas and M2 turn
+off, x rises to vdd and MP loses its drain voltage. Grounding vcm_lo through
+the filter resistor alone would draw 91 uA from lo_ip. The series switch is
+48 um of lvt pfet with an nfet beside it, because a 16 um switch rectified
+the filter's LO current and raised the test-mode clamp level by 2 mV at
+ss_cold. Its gate has its own driver, because driven from the pd pin the LO
+ripple took pd 16 mV below vss. The filter resistor went from 11.4 to
+10.4 kohm to keep the corner. The well divider opens at its bottom, and the
+wells rise to vdd, above the LO pins. The pfets of the LO mux's drivers and
+logic are drawn at L 0.18, because at L 0.15 they leaked 10.7 uA at ff_hot.
+In the bias block the OTA pair's gates and the new quarter-density gate are
+held at vss. In ``signoff sim`` runs (extracted core) the IP draws 0.41 uA at
+ff_hot and under 0.1 uA at the other corners, and the LO pins together draw
+66 nA at ff_hot. The servo bench now takes vsw from the LO mux, so its
+restart after pd sees vsw come back through the filter. ID2 recovers to
+77.0 to 79.2 uA at the five corners.
 
 Mirror ratio (finding 14)
 -------------------------
@@ -281,11 +349,56 @@ sets its gain by a resistor ratio rather than by gm, and brought the row to
 still met. A larger M3 pair, the main term that is left, would add
 capacitance at x and cost noise at ss_hot, so the row stays missed.
 
-Power-down leakage at ff_hot
-----------------------------
+Bias headroom (finding 18)
+--------------------------
 
-In power-down MP's lvt device still leaks 50 to 80 uA into M2 at ff_hot. No
-row covers power-down current; it is noted for the datasheet.
+The reference took its cascode gate from the drop on a 2.5 kohm resistor in
+series with the diode. That drop shrank on low resistors while V_DSAT grew
+when hot, so at ff_hot the reference xm0 and its copy xmq0 sat at 0.26 V
+against 0.31 V of V_DSAT, and the copies ran up to 19 % high. The followers'
+current sources and the OTA tail shared one common mode that moves 0.55 V
+over the corners: the sources lost 108 mV at ss_cold and the tail 99 mV at
+ff_hot. IB spread from 2.29 to 3.04 mA.
+
+The operating-point bench now lists V_DS, V_DSAT and the margin of every
+device meant to be saturated, and prints the smallest margin. The fixes:
+
+- The cascode gate comes from its own branch, a regular-Vt diode at eight
+  times the cascodes' density over lvt cascodes, fed by an uncascoded copy so
+  that the reference starts without it. xm0 and xmq0 keep 120 to 210 mV.
+- The MP replica's sink and the OTA tail take a gate at a quarter of the
+  reference's density, because vg_p falls to 0.24 V at ss_cold. The PMOS
+  reference runs at a quarter of its old density, which keeps the followers'
+  sources 0.3 V up at ss_cold, and the followers are four times wider.
+- The OTA pair is lvt, which lifts the tail at ff_hot without moving the
+  input common mode. Raising the common mode, as first planned, starved the
+  followers' sources and the pair at ss_cold.
+- The switch replicas above M2 and in the servo sat 15 and 22 mV from V_DSAT
+  at ff_hot, where x is only 0.50 V. Their gate line now comes from a 19:1
+  divider on the LO mux's filter, 0.95 of the LO common mode, which gives
+  them 63 and 71 mV there. M2's drain then sits about 50 mV below the
+  switches' common source, so the static mirror ratio rises by a few percent
+  (see the mirror row in the README). The first fix, replicas at a quarter
+  of the switch pair's width, gave 55 mV but held M2's current below about
+  0.45 mA (six times ID2) on large inputs, where M2 must follow M1's RF
+  current, and the model's diode law then missed the swept current by 6.4
+  to 12.8 % at three corners. The same quarter width in two fingers of
+  2.5 um gained nothing (14 mV), because the kit's narrower bin has a higher
+  V_DSAT.
+- The baseband tails sat 20 mV from V_DSAT at ss_hot, because the IF common
+  mode less the pair's V_GS sets their V_DS. The lvt pair gives them 111 mV.
+
+Attempts that failed on the way, all on the schematic bias block: regular
+cascodes with a 1/8 diode (vcas 1.40 V at ss_hot, its source at -135 mV,
+xmcr at -22 mV at ff_hot); an lvt diode over lvt cascodes (L 4 left xm0 at
+19 mV at ss_cold, L 8 put xmcr at -31 mV at ff_hot); regular pfets in the
+cascode bias mirror (-111 mV at ss_cold); OTA loads of 8/2 (ID2 fell to
+72.5 uA at ff_hot from their systematic offset); a sink at L 4 for the MP
+replica (four times the area moved its current by 1.6 %). In ``signoff sim``
+runs of the operating_point bench (extracted core) the smallest margin is
+63 mV (the core's switch replica at ff_hot), and IB runs from 2.36 mA
+(ss_cold) to 2.93 mA (ff_hot). The bias block draws about 40 uA more than
+before.
 
 Failures of the first circuits
 ------------------------------

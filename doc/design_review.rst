@@ -168,6 +168,135 @@ built yet and stands in ``signoff/pending``.
      - README's CI line with wall and CPU time of the clean-clone run and the
        longest bench
      - now
+   * - 16
+     - The LO mux leaks 117 uA through its disabled paths on ff at 105 C and
+       1.62 V. The review blamed the pfet wells at 0.8 vdd.
+     - high
+     - Not fixed. The leak is the disabled lvt pfets' own channel, with the
+       gate 20 mV above a pin at 1.6 V. Wells at 1.62 V still gave 50 uA, and
+       longer pfets reached 6.7 to 9.5 uA only with a well level that no
+       reference here holds and junctions past their row. Three attempts are
+       in the design notes.
+     - lo_mux bench at ff_hot and 1.62 V (``lo_mux_modes_low_supply``, pending;
+       ``lo_mux_power_down_gates_low_supply`` and
+       ``lo_mux_device_voltage_low_supply``); the bench prints the figures that
+       it used to judge itself, each held by a row at the old limit
+     - now (the row stays in ``signoff/pending``)
+   * - 17
+     - Power-down draws about 80 uA at ff_hot, most of it MP leaking through
+       the switch replica into M2, and no row covers it.
+     - medium
+     - In power-down the LO mux pulls vsw to vss, so the replicas and M2 turn
+       off, and opens its well divider. The servo OTA's pair, which then
+       conducted 43 uA, has its gates held low, and the LO mux's logic pfets
+       are at L 0.18. 0.41 uA at ff_hot.
+     - power_down bench at every corner (project row ``power_down_current``,
+       at most 10 uA; it prints the LO pins' current too);
+       ``id2_after_power_down``, with vsw from the LO mux in the servo bench
+     - now
+   * - 18
+     - Bias devices out of saturation at ff_hot and ss_cold (the reference,
+       its copy, the OTA tail, the followers' sources, the switch replicas),
+       and IB spread from 2.29 to 3.04 mA.
+     - medium
+     - Cascode bias from its own branch, quarter-density sinks and PMOS
+       reference, lvt OTA pair, the switch replicas' gate at 0.95 of the LO
+       common mode, lvt baseband pair. The smallest margin is 63 mV and IB
+       spans 2.36 to 2.93 mA.
+     - operating_point bench at every corner (project row
+       ``saturation_margin``, at least 50 mV; the log names every device)
+     - now
+   * - 19
+     - The mirror row is measured with the switch gates static. With the
+       mission LO running, ID3/ID2 and the RF ratio reach 1.10 at ss_cold.
+     - medium
+     - The mirror bench runs the mission LO, and the mirror is made less
+       sensitive to V_DS. Note that the lower replica gate of case 18 puts
+       M2's drain about 50 mV lower still.
+     - ``mirror_rf_ratio`` with the LO running, every corner
+     - later (the chip's conditions in the benches)
+   * - 20
+     - The routes from the pad to rf and from x to the tank carry no load. NF
+       at ss_hot is 8.19 dB with 100 fF more at x.
+     - high
+     - Estimated wire loads in the receiver fixture, NF at ss_hot at most
+       7.5 dB with them.
+     - ``noise_figure`` and ``input_s11`` with the wire loads, every corner
+     - later (the chip's conditions in the benches)
+   * - 21
+     - With 1 nH in the IP's ground S11 is -6.8 dB at ff_cold and K 0.46 near
+       10 GHz.
+     - medium
+     - A second sparam run with 0.5 nH in the IP's ground; the datasheet
+       states the ground the IP needs.
+     - project rows ``input_s11_ground`` and ``rollett_k_ground``
+     - later (the chip's conditions in the benches)
+   * - 22
+     - The receiver compresses near -25 dBm once settled and rails above
+       -20 dBm, where a Bluetooth Low Energy receiver must work at -10 dBm.
+     - high
+     - A high-linearity mode (mode 11), carried into the model.
+     - hl rows, every corner
+     - later (high-linearity mode)
+   * - 23
+     - The tester's gain window spans supply and temperature that a 27 C,
+       1.8 V tester never applies.
+     - low
+     - The window is taken from conv at the three process corners at 27 C
+       and 1.8 V and from the mismatch samples at tt.
+     - ``make tester-window``, recorded in the datasheet with its run
+     - now
+   * - 24
+     - A diode for the high-linearity mode at minimum L adds about 190 fF at
+       x, worth 0.7 dB or more of NF at ss_hot.
+     - high
+     - Its gate is switched off x and held at vss in mission mode, and what
+       stays on x is counted in the tank.
+     - ``noise_figure`` with the hl devices present
+     - later (high-linearity mode)
+   * - 25
+     - The hl gain step is 20 log10(1 + N H), not 20 log10(1 + N).
+     - medium
+     - Superseded by case 29.
+     - hl gain rows
+     - later (high-linearity mode)
+   * - 26
+     - Powering down by grounding vcm_lo fails once the replicas take their
+       own gate line, and draws 91 uA from lo_ip.
+     - medium
+     - The LO mux opens the filter from lo_ip with a series switch before it
+       pulls vcm_lo to vss. The LO pins draw 66 nA at ff_hot.
+     - power_down bench (``power_down_current``; the LO pins' current is
+       printed beside it)
+     - now
+   * - 27
+     - The new records add 21 to 25 CPU-minutes to a run of 125 to 135.
+     - medium
+     - The baseband-tail fault is kept on the model's row alone. The
+       power-down and operating-point benches are short.
+     - README's CI line with wall and CPU time of the clean-clone run
+     - now
+   * - 28
+     - On a switch between mission and hl the servo must move the bias with a
+       fraction of its loop gain, and no bench looks inside that time.
+     - medium
+     - The servo bench switches to hl and back.
+     - project row on the settling time, at most 2 us
+     - later (high-linearity mode)
+   * - 29
+     - The first hl form (ten units of M2 beside M2) gave a step of 13.2 to
+       14.9 dB and lost 4.7 to 7.1 dB at -10 dBm.
+     - high
+     - hl feeds the diodes at x from a switched PMOS source, so ID1 stays.
+     - hl rows
+     - later (high-linearity mode)
+   * - 30
+     - IIP2 near +3 dBm at tt with no mismatch, and a mission output offset
+       of -22 to -31 mV, from unbalanced switch-pair wiring.
+     - high
+     - Balance the switch pairs' wiring and the LO mux's paths.
+     - project row on the mission output offset; a recorded two-tone run
+     - later (the chip's conditions in the benches)
 
 Cases 9 and 10 held for the plan as written, since it had neither check. On
 the first circuits, in the sign-off run of 2026-12-19, Q led I by 89.5 to
@@ -178,3 +307,10 @@ Cases 11 to 15 came from a review of the first whole circuit and its CI run.
 The servo bench's power-down source had time points that did not increase,
 which ngspice corrected with a warning; its points now increase, and the pulse
 runs from 40 to 45 us.
+
+Cases 16 to 30 came from a review of the specification as built and of the
+plan beyond it. The figures under "now" are from ``signoff sim`` runs of the
+benches named, on the extracted core. Case 16 was checked against its own
+premise first: driving every well from an ideal source at 1.62 V left 50 uA,
+so the well bias was not the cause.
+

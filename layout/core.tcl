@@ -8,7 +8,7 @@ set size {
     rp  {l 6.05 count 5}
     cgp {w 31.6 l 31.6}
     m2  {w 40 l 0.35 nf 4}
-    mc  {w 5 l 0.15 nf 1}
+    mc  {w 20 l 0.15 nf 4}
     m3  {w 40 l 0.35 nf 4}
     sw  {w 10 l 0.15 nf 2}
     cb  {w 8.66 l 8.66}
@@ -553,13 +553,12 @@ rect via2 -0.4 [expr {$lane_top - 0.4}] 0.4 [expr {$lane_top - 0.1}]
 via 1 4 -0.2 [expr {$xd_y - 0.2}] 0.2 [expr {$xd_y + 0.2}]
 rect metal4 -0.3 [expr {[top [at $cd [lindex [get cd tops] 0]]] - 0.5}] 0.3 [expr {$xd_y + 0.21}]
 
-# Switch replica above the row: dm2 down the axis to the row in metal3 (its
-# bar reaches the axis from the one source strip), x out
+# Switch replica above the row: dm2 down the axis to the row in metal3, x out
 # to both straps, and its gates joined on both sides up to the vsw line
 set mc [place mc 0 $mc_y]
 set mc_nets [alternating [size mc nf] dm2 x]
 lassign [lanes mc 2] mc_dm2 mc_x
-bar $mc $mc_nets dm2 $mc_dm2 -0.3 0.3
+bar $mc $mc_nets dm2 $mc_dm2
 bar $mc $mc_nets x $mc_x [expr {-$strap_x2}] $strap_x2
 via 2 3 -0.2 [expr {[lindex $row_dm2 0] + 0.2}] 0.2 [expr {[lindex $row_dm2 1] - 0.2}]
 via 2 3 -0.2 [expr {$mc_y + [lindex $mc_dm2 0] + 0.2}] 0.2 [expr {$mc_y + [lindex $mc_dm2 1] - 0.2}]

@@ -7,7 +7,8 @@ vdd vdd 0 {vdd}
 vdx dx 0 dc 0
 bx xg 0 v = {x_bias} + v(dx)
 rx xg x 50
-vsw vsw 0 dc 1.0
+* the replicas' gate, 0.95 of the LO common mode as the LO mux's divider makes it
+vsw vsw 0 dc 0.95
 xls rf 0 inductor_q10
 
 * I gates about the 1.0 V LO common mode, through 50 ohm each; Q at the common mode
