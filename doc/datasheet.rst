@@ -131,16 +131,44 @@ Minimum, typical (tt) and maximum over the five sign-off corners: tt (1.8 V,
 105 C) and ff_cold (1.98 V, -40 C), with high resistor and capacitor corners
 on ss and low on ff. Rows that carry mismatch give the range over 20
 fixed-seed samples at tt. The values come from the clean-clone CI run of
-commit bf8eb00 on 2026-12-20 (``.ci/run``, which calls ``signoff run`` on each
+commit 09757e0 on 2026-12-20 (``.ci/run``, which calls ``signoff run`` on each
 configuration), called "the CI run" below.
 
 .. include:: electrical.rst
 
-Two rows are not met. The LO mux's mode check fails on fast devices at 105 C
-with a 1.62 V supply, a crossing outside the five corners: its disabled paths
-leak about 117 uA because the transmission gates' wells sit at 0.8 vdd while
-the LO reaches 1.6 V. The untrimmed I/Q gain mismatch, a stretch row, has a
-sigma of 0.35 dB against 0.2 dB. The design notes give the causes.
+Two rows are not met. On fast devices at 105 C with a 1.62 V supply, a
+crossing outside the five corners, 118 uA flows into lo_ip through the LO
+mux's disabled paths when the bench holds that pin at 1.6 V, against 10 uA.
+Each disabled lvt pfet then has its gate only 20 mV above its source and
+conducts below threshold. In operation at 1.62 V only the test tone's peak
+reaches 1.6 V. The untrimmed I/Q gain mismatch, a stretch row, has a sigma of
+0.37 dB against 0.2 dB. The design notes give the causes.
+
+Power-down
+----------
+
+With pd set (word 0xB0) every branch is off: the bias mirrors and the servo,
+the baseband tails, the switch replicas and M2, whose gate line the LO mux
+pulls to vss, and the LO mux's well divider. The switch gates are grounded.
+The LO pins may stay at their 1.0 V common mode, and the bias current may
+keep flowing into ibias, which returns it to vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - Worst corner
+   * - Current from vdd
+     - 1.6 nA
+     - 0.44 uA (ff_hot)
+   * - Current into the four LO pins together, at 1.0 V
+     - 0.3 nA
+     - 66 nA (ff_hot)
+
+Both come from the power_down runs of the CI run (a 400 ns transient from the
+power-down operating point, extracted core). After pd is cleared, ID2 is back
+within its row 23 us later at every corner (servo runs of the CI run).
 
 Curves
 ------
@@ -224,8 +252,8 @@ Tester procedure
    20 dB; the same check of the I output in test-LO Q has not been run.
 5. Optionally, shift 0xA4, 0xA8 and 0xAC and read node x (through 20 kohm),
    vg_lna and vtail on mon with a high-impedance meter, then 0xB0 and measure
-   the supply current in power-down. After a later word that clears pd, wait
-   another 25 us before measuring gain.
+   the supply current in power-down, which must stay below 10 uA. After a
+   later word that clears pd, wait another 25 us before measuring gain.
 6. A part passes when both test-mode gains lie in the gain window below.
 
 The window is taken at the tester's own conditions, 27 C and 1.8 V, by ``make

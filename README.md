@@ -23,68 +23,78 @@ carries a monitor mux.
 
 ## Results
 
-The extracted column is the clean-clone CI run of commit bf8eb00
+The extracted column is the clean-clone CI run of commit 09757e0
 (2026-12-20): `signoff run signoff/frontend.toml` with the core extracted by
 Magic from its drawn layout and the other blocks (bias, baseband amplifiers,
 LO mux) from their SPICE netlists. The schematic column is `make
-schematic-run`, the same run with the core simulated from its SPICE files, on
-commit e733d4c, before the model, the controller's bench and flow and the
-shorter chain record; it was not repeated, so the new rows have no schematic
-figure. Each figure is the worst of the five corners (tt 1.8 V 27 C, ss 1.62 V
-and ff 1.98 V at -40 and 105 C), which is named, or of the 20 mismatch samples
-at typical.
+schematic-run` on the same commit, the same run with the core simulated from
+its SPICE files. Each figure is the worst of the five corners (tt 1.8 V 27 C,
+ss 1.62 V and ff 1.98 V at -40 and 105 C), which is named, or of the 20
+mismatch samples at typical.
 
 | Row | Limit | Schematic | Extracted core | Bench |
 |---|---|---|---|---|
-| Conversion gain, lower of I and Q | at least 20 dB | 26.69 dB (ff_hot) | 25.99 dB (ss_hot) | conv |
-| Whole circuit with the controller, lower of I and Q | at least 20 dB | 26.71 dB (ff_hot) | 26.01 dB (ss_hot) | chain |
-| Input S11, worst in 2.400 to 2.4835 GHz | at most -8 dB | -11.21 dB (ff_cold) | -12.14 dB (ff_cold) | sparam |
-| Rollett K, lowest from 0.1 to 10 GHz | at least 1 | 3.73 (ff_cold) | 1.78 (tt) | sparam |
-| Noise figure to the I transconductor's drain current | at most 8 dB | 7.73 dB (ss_hot) | 7.46 dB (ss_hot) | noise |
-| Test-LO minus mission gain, I / Q | within 3 dB | -1.23 / -1.21 dB (ss_cold) | -0.74 / -0.72 dB (ss_cold) | conv |
-| Supply current, mission window (tt only) | at most 13 mA | 3.92 mA | 3.92 mA | chain |
-| Gain under mismatch, lowest of 20 samples | at least 20 dB | 29.10 dB | 28.08 dB | iq |
-| Model minus transistors, conversion gain | within 1 dB | | -0.04 to +0.60 dB (ss_cold) | model |
-| Model's own conversion gain, lower of I and Q | at least 20 dB (project row) | | 25.99 dB (ss_hot) | model |
-| Controller testbench failures | none | | 0 of 7022 checks | ctrl_sim |
-| Controller outputs unknown after reset | none | | 0 | ctrl_sim |
+| Conversion gain, lower of I and Q | at least 20 dB | 26.91 dB (ss_hot) | 26.14 dB (ss_hot) | conv |
+| Whole circuit with the controller, lower of I and Q | at least 20 dB | 26.94 dB (ss_hot) | 26.16 dB (ss_hot) | chain |
+| Input S11, worst in 2.400 to 2.4835 GHz | at most -8 dB | -11.27 dB (ff_cold) | -12.22 dB (ff_cold) | sparam |
+| Rollett K, lowest from 0.1 to 10 GHz | at least 1 | 3.72 (ff_cold) | 1.73 (ff_hot) | sparam |
+| Noise figure to the I transconductor's drain current | at most 8 dB | 7.68 dB (ss_hot) | 7.42 dB (ss_hot) | noise |
+| Test-LO minus mission gain, I / Q | within 3 dB | -1.01 / -1.00 dB (ss_cold) | -0.68 / -0.66 dB (ss_cold) | conv |
+| Supply current, mission window (tt only) | at most 13 mA | 3.91 mA | 3.91 mA | chain |
+| Gain under mismatch, lowest of 20 samples | at least 20 dB | 29.07 dB | 29.11 dB | iq |
+| Model minus transistors, conversion gain | within 1 dB | -0.999 dB (ss_hot) | -0.17 to +0.61 dB (ss_cold) | model |
+| Model's own conversion gain, lower of I and Q | at least 20 dB (project row) | 25.93 dB (ss_hot) | 25.98 dB (ss_hot) | model |
+| Controller testbench failures | none | 0 | 0 of 7022 checks | ctrl_sim |
+| Controller outputs unknown after reset | none | 0 | 0 | ctrl_sim |
 | Controller setup slack, slow and fast corners, 5 % derate | at least 0 ns | | 1.052 ns | ctrl_flow |
 | Controller hold slack, slow and fast corners, 5 % derate | at least 0 ns | | 0.253 ns | ctrl_flow |
 | Controller detailed-route violations | none | | 0 | ctrl_flow |
-| Servo phase margin | at least 45 degrees | 55.4 degrees (ff_cold) | 55.9 degrees (ff_cold) | servo |
-| ID2 after the supply ramp | 64 to 96 uA (project row) | 76.2 uA (ff_hot) | 76.0 uA (ss_hot) | servo |
-| ID2 after power-down | 64 to 96 uA (project row) | 76.2 uA (ff_hot) | 76.0 uA (ss_hot) | servo |
-| ID2 under mismatch, 20 samples | 64 to 96 uA (project row) | 74.4 to 89.8 uA | 70.3 to 85.8 uA | servo |
-| Mirror RF ratio, M3I over M2 at 2.44 GHz | 0.9 to 1.1 (project row) | 1.037 (ff_cold) | 1.035 (ff_cold) | mirror |
-| Q relative to I at the outputs | 85 to 95 degrees (project row) | 90.25 (ss_cold) | 90.11 (ss_cold) | conv |
-| LO mux on-resistance, worst path | at most 570 ohm (project row) | 378 ohm (ss_cold) | 378 ohm (ss_cold) | lo_mux |
-| LO mux mode checks | no failure (project row) | 0 | 0 | lo_mux |
-| LO mux mode checks, ff_hot at 1.62 V | no failure (project row) | | 1 failure, not met | lo_mux |
-| LO mux device voltage, largest | at most 2.0 V (project row) | 1.990 V (ff_hot) | 1.990 V (ff_hot) | lo_mux |
-| LO mux junction forward bias, largest | at most 0.2 V (project row) | 0.117 V (ss_cold) | 0.117 V (ss_cold) | lo_mux |
-| Receiver DSB noise figure, estimate from .noise (tt) | at most 10 dB (stretch) | 8.01 dB | 7.52 dB | noise |
-| I/Q gain mismatch, sigma of 20 samples | at most 0.2 dB (stretch) | 0.40 dB | 0.35 dB | iq |
+| Servo phase margin | at least 45 degrees | 56.4 degrees (ff_cold) | 57.0 degrees (ff_cold) | servo |
+| ID2 after the supply ramp | 64 to 96 uA (project row) | 76.4 uA (ff_hot) | 77.0 uA (ff_hot) | servo |
+| ID2 after power-down | 64 to 96 uA (project row) | 76.4 uA (ff_hot) | 77.0 uA (ff_hot) | servo |
+| ID2 under mismatch, 20 samples | 64 to 96 uA (project row) | 70.4 to 86.7 uA | 74.1 to 88.6 uA | servo |
+| Mirror RF ratio, M3I over M2 at 2.44 GHz | 0.9 to 1.1 (project row) | 1.059 (ff_cold) | 1.057 (ff_cold) | mirror |
+| Q relative to I at the outputs | 85 to 95 degrees (project row) | 90.23 (ss_cold) | 90.13 (ss_cold) | conv |
+| Supply current in power-down | at most 10 uA (project row) | 0.44 uA (ff_hot) | 0.44 uA (ff_hot) | power_down |
+| Smallest V_DS - V_DSAT of the devices meant to be saturated | at least 50 mV (project row) | 64 mV (ff_hot) | 63 mV (ff_hot) | operating_point |
+| LO mux on-resistance, worst path | at most 570 ohm (project row) | 379 ohm (ss_cold) | 379 ohm (ss_cold) | lo_mux |
+| LO mux disabled-path current | at most 10 uA (project row) | 6.0 uA (ss_hot) | 6.0 uA (ss_hot) | lo_mux |
+| LO mux disabled-path current, ff_hot at 1.62 V | at most 10 uA (project row) | 118 uA, not met | 118 uA, not met | lo_mux |
+| LO mux switch gates in power-down, highest | at most 50 mV (project row) | 0.4 mV (ss_hot); 17 mV at ff_hot and 1.62 V | same | lo_mux |
+| LO mux device voltage, largest | at most 2.0 V (project row) | 1.990 V (ff_hot); 1.692 V at ff_hot and 1.62 V | same | lo_mux |
+| LO mux junction forward bias, largest | at most 0.2 V (project row) | 0.115 V (ss_cold) | 0.115 V (ss_cold) | lo_mux |
+| Receiver DSB noise figure, estimate from .noise (tt) | at most 10 dB (stretch) | 7.78 dB | 7.30 dB | noise |
+| I/Q gain mismatch, sigma of 20 samples | at most 0.2 dB (stretch) | 0.40 dB | 0.37 dB | iq |
 
 The lo_mux bench simulates the LO mux and its mixer load from their SPICE
-files in both runs, so its figures are the same. Every binding row of the
-specification is met at every corner. One project row is not met: run once
-at crossed corners outside CI, the LO mux leaked 117 uA through its disabled
-paths on fast devices at 105 C and 1.62 V, and that case is now the row
-`lo_mux_modes_low_supply`, which stands in `signoff/pending`. The I/Q gain
-mismatch, a stretch row, is missed. The design notes give the causes of both.
+files in both runs, so its figures are the same. Every binding row of the specification is met at
+every corner. One project row is not met: on fast devices at 105 C with a
+1.62 V supply the LO mux's disabled lvt pfets conduct 118 uA below threshold
+when the bench holds a pin at 1.6 V, 20 mV under their gates. The row
+`lo_mux_modes_low_supply` stands in `signoff/pending`, and the design notes
+give the three attempts on it. The I/Q gain mismatch, a stretch row, is
+missed.
+
+In power-down the IP draws 0.44 uA from vdd at worst (ff_hot) and 1.6 nA at
+tt, and the LO pins at their 1.0 V common mode draw 66 nA together at ff_hot
+(power_down runs of the CI run). IB, the current that MP feeds into node x,
+runs from 2.36 mA (ss_cold) to 2.93 mA (ff_hot), from the operating_point runs
+of the same run.
 
 The Verilog-A model (`model/frontend.va`) takes its parameters from block
 decks at each corner and runs the same mission-mode stimulus as the
-transistors. From `make p1db` on the tree of commit 782f217, its input P1dB
-is -21.6 dBm at tt (-17.9 to -24.4 dBm over the corners). A transistor
-transient at that level (tt, extracted core) has compressed by 2.5 dB, and
-the transistors' own P1dB is near -23 dBm. `doc/datasheet.rst` has the
-sweeps, the electrical table and the tester procedure with its gain window,
-23.5 to 34.5 dB, from the conv and iq runs of the CI run below.
+transistors. From `make p1db` on the tree of commit 782f217, before the bias
+and LO mux repairs, its input P1dB is -21.6 dBm at tt (-17.9 to -24.4 dBm
+over the corners). A transistor transient at that level (tt, extracted core)
+had compressed by 2.5 dB, and the transistors' own P1dB was near -23 dBm.
+`doc/datasheet.rst` has the sweeps, the electrical table and the tester
+procedure with its gain window, 27.0 to 32.0 dB, from `make tester-window` on
+the tree of commit 09757e0 (conv at the three process corners at 27 C and
+1.8 V, iq over the mismatch samples at tt, extracted core).
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`
 in the same CI run: zero DRC errors in the kit's KLayout deck and in Magic, an
-LVS match, S11 of -12.14 dB at worst (ff_cold) with the pad, Ls, the x tank and
+LVS match, S11 of -12.22 dB at worst (ff_cold) with the pad, Ls, the x tank and
 the bias block around it, and both planted faults caught. The core measures
 174.9 by 70.0 um (12,239 um2). `doc/core_layout.png` shows it.
 
@@ -142,7 +152,10 @@ The Verilog-A model (`model/frontend.va`) is compiled by OpenVAF into
 `build/model/frontend.osdi` by `make all`. Its sweeps are kept out of CI:
 `make p1db` and `make blockers` run it at every corner, each corner with its
 parameters from its own block decks, and record each corner's tables, log and
-figures (or its failure) under `build/sweeps/`. `make datasheet` turns a
+figures (or its failure) under `build/sweeps/`. `make tester-window` rewrites
+the datasheet's gain window (`doc/gain_window.rst`) from conv at the three
+process corners at 27 C and 1.8 V and iq over the mismatch samples at tt,
+and keeps both runs under `build/tester/`. `make datasheet` turns a
 sign-off run's values and the sweeps into the datasheet's tables and curves
 (`RUN_SPEC` names the run's spec folder, `RUN_NAME` the words for it); it
 installs matplotlib into the venv.
