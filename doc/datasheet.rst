@@ -131,7 +131,7 @@ Minimum, typical (tt) and maximum over the five sign-off corners: tt (1.8 V,
 105 C) and ff_cold (1.98 V, -40 C), with high resistor and capacitor corners
 on ss and low on ff. Rows that carry mismatch give the range over 20
 fixed-seed samples at tt. The values come from the clean-clone CI run of
-commit 09757e0 on 2026-12-20 (``.ci/run``, which calls ``signoff run`` on each
+commit 1972e37 on 2026-12-20 (``.ci/run``, which calls ``signoff run`` on each
 configuration), called "the CI run" below.
 
 .. include:: electrical.rst

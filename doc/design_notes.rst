@@ -295,6 +295,11 @@ V_DS as M3 at every corner. In the clean-clone CI run of 2026-12-20
 brought NF at ss_hot from 7.53 to about 7.1 dB on the schematic (attempt 3
 above).
 
+The replicas' gate now sits at 0.95 of the LO common mode for headroom (see
+Bias headroom below), so M2's drain is about 50 mV lower than M3's, and the
+clean-clone CI run of commit 1972e37 (extracted) reads an RF ratio of 1.041
+to 1.057.
+
 The drawn core: coupling and Rollett K
 --------------------------------------
 

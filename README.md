@@ -23,12 +23,12 @@ carries a monitor mux.
 
 ## Results
 
-The extracted column is the clean-clone CI run of commit 09757e0
+The extracted column is the clean-clone CI run of commit 1972e37
 (2026-12-20): `signoff run signoff/frontend.toml` with the core extracted by
 Magic from its drawn layout and the other blocks (bias, baseband amplifiers,
 LO mux) from their SPICE netlists. The schematic column is `make
-schematic-run` on the same commit, the same run with the core simulated from
-its SPICE files. Each figure is the worst of the five corners (tt 1.8 V 27 C,
+schematic-run` on commit 09757e0, whose circuits and benches are those of
+1972e37, the same run with the core simulated from its SPICE files. Each figure is the worst of the five corners (tt 1.8 V 27 C,
 ss 1.62 V and ff 1.98 V at -40 and 105 C), which is named, or of the 20
 mismatch samples at typical.
 
@@ -160,16 +160,17 @@ sign-off run's values and the sweeps into the datasheet's tables and curves
 (`RUN_SPEC` names the run's spec folder, `RUN_NAME` the words for it); it
 installs matplotlib into the venv.
 
-`.ci/run` on a clean clone with an empty HOME took 21 min 41 s of wall time
-and 109 CPU-minutes (107.6 user, 1.5 system) on 8 cores (2026-12-20, commit
-0c89e2d, whose sign-off values are the same as those of bf8eb00 in every row).
-The run of bf8eb00 took 24 min 56 s and 135 CPU-minutes on the same machine.
-Each bench run takes one thread, and `make signoff` runs the two
-configurations side by side. The chain bench takes the most, 7.4
-CPU-minutes at tt alone under `signoff sim`. In the model bench the
-transistor transient takes 65 to 80 s of CPU at each corner and the model's
-own run 2 to 2.5 s. The planted baseband fault reruns the whole conv bench at
-every corner.
+`.ci/run` on a clean clone with an empty HOME, beside a copy of the shared
+folder, took 13 min 19 s of wall time and 73.5 CPU-minutes (72.0 user, 1.5
+system) on 8 cores (2026-12-20, commit 1972e37). The sign-off runs take most
+of it. Each bench run takes one thread, and `make signoff` runs the two
+configurations side by side. The chain bench takes the most, about 7
+CPU-minutes at tt alone under `signoff sim`. In the model bench of the CI
+run the transistor transient took 36 to 43 s of CPU at each corner and the
+model's own run 1.1 to 1.5 s. The planted baseband-tail fault is aimed at the model's
+row only, because on conv it reran the whole bench at every corner (about 27
+CPU-minutes). `make tester-window` took 5 min 10 s of wall time and 17.7
+CPU-minutes.
 
 ## Layout of the tree
 
