@@ -275,11 +275,11 @@ ripple took pd 16 mV below vss. The filter resistor went from 11.4 to
 wells rise to vdd, above the LO pins. The pfets of the LO mux's drivers and
 logic are drawn at L 0.18, because at L 0.15 they leaked 10.7 uA at ff_hot.
 In the bias block the OTA pair's gates and the new quarter-density gate are
-held at vss. In ``signoff sim`` runs (extracted core) the IP draws 0.41 uA at
-ff_hot and under 0.1 uA at the other corners, and the LO pins together draw
-66 nA at ff_hot. The servo bench now takes vsw from the LO mux, so its
-restart after pd sees vsw come back through the filter. ID2 recovers to
-77.0 to 79.2 uA at the five corners.
+held at vss. In the clean-clone CI run of commit 1972e37 (extracted core) the
+IP draws 0.44 uA at ff_hot and under 0.03 uA at the other corners, and the LO
+pins together draw 66 nA at ff_hot. The servo bench now takes vsw from the LO
+mux, so its restart after pd sees vsw come back through the filter and the
+replicas' divider. ID2 recovers to 77.0 to 79.0 uA at the five corners.
 
 Mirror ratio (finding 14)
 -------------------------
@@ -399,11 +399,11 @@ xmcr at -22 mV at ff_hot); an lvt diode over lvt cascodes (L 4 left xm0 at
 19 mV at ss_cold, L 8 put xmcr at -31 mV at ff_hot); regular pfets in the
 cascode bias mirror (-111 mV at ss_cold); OTA loads of 8/2 (ID2 fell to
 72.5 uA at ff_hot from their systematic offset); a sink at L 4 for the MP
-replica (four times the area moved its current by 1.6 %). In ``signoff sim``
-runs of the operating_point bench (extracted core) the smallest margin is
-63 mV (the core's switch replica at ff_hot), and IB runs from 2.36 mA
-(ss_cold) to 2.93 mA (ff_hot). The bias block draws about 40 uA more than
-before.
+replica (four times the area moved its current by 1.6 %). In the
+operating_point runs of the clean-clone CI run of commit 1972e37 (extracted
+core) the smallest margin is 63 mV (the core's switch replica at ff_hot),
+and IB runs from 2.36 mA (ss_cold) to 2.93 mA (ff_hot). The bias block draws
+about 40 uA more than before.
 
 Failures of the first circuits
 ------------------------------
