@@ -164,13 +164,13 @@ installs matplotlib into the venv.
 folder, took 13 min 19 s of wall time and 73.5 CPU-minutes (72.0 user, 1.5
 system) on 8 cores (2026-12-20, commit 1972e37). The sign-off runs take most
 of it. Each bench run takes one thread, and `make signoff` runs the two
-configurations side by side. The chain bench takes the most, 4.7
-CPU-minutes at tt alone under `signoff sim` (tree of 1972e37). In the model
-bench of the CI run the transistor transient took 36 to 43 s of CPU at each corner and the
-model's own run 1.1 to 1.5 s. The planted baseband-tail fault is aimed at the model's
-row only, because on conv it reran the whole bench at every corner (about 27
-CPU-minutes). `make tester-window` took 5 min 10 s of wall time and 17.7
-CPU-minutes.
+configurations side by side. The chain bench takes the most, 4.7 CPU-minutes
+at tt alone under `signoff sim` (tree of 1972e37). In the model bench of the
+CI run the transistor transient took 36 to 43 s of CPU at each corner and the
+model's own run 1.1 to 1.5 s. The planted baseband-tail fault is aimed at the
+model's row only, because on conv it reran the whole bench at every corner
+(about 27 CPU-minutes). `make tester-window` took 5 min 10 s of wall time and
+17.7 CPU-minutes.
 
 ## Layout of the tree
 
