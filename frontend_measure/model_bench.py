@@ -2,7 +2,6 @@
 corner, and the model and the transistors then run the same mission-mode
 transient, as a signoff command bench.
 """
-import os
 import re
 import resource
 import sys
@@ -12,7 +11,7 @@ from . import model
 from .core import group
 from .errors import MeasurementError
 from .netlist import bench_devices, mosfets
-from .probed_run import run
+from .probed_run import run, signoff_paths
 from .tone import conversion_gain_db, fit_tone
 from .wrdata import read_wrdata
 
@@ -159,15 +158,6 @@ def worst_error(model_gains, transistor_gains):
 def _cpu_of_children():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def signoff_paths():
-    """Run folder, header and netlist that signoff gives a command bench."""
-    try:
-        return tuple(Path(os.environ[name]) for name in
-                     ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as error:
-        raise MeasurementError(f"{error.args[0]} is not set; run this under signoff") from None
 
 
 def block_parameters(folder, header, netlist):

@@ -13,8 +13,8 @@ import sys
 import numpy as np
 
 from .errors import MeasurementError
-from .model_bench import DECKS, block_parameters, channel_gains, receiver_record, signoff_paths
-from .probed_run import run
+from .model_bench import DECKS, block_parameters, channel_gains, receiver_record
+from .probed_run import run, signoff_paths
 from .tone import conversion_gain_db
 
 SOURCE_OHMS = 50.0

@@ -1,20 +1,15 @@
 """Operating point of the receiver at the LO crossing: saturation margins and IB, as a signoff command bench."""
-import os
 import sys
 
 from .errors import MeasurementError
-from .probed_run import run
+from .probed_run import run, signoff_paths
 from .saturation import SATURATED, groups, margins, placed_cells, read_printed, smallest, total_current
 
 
 def main(argv):
     if len(argv) != 1:
         raise MeasurementError("usage: python -m frontend_measure.operating_point DECK")
-    try:
-        folder, header, netlist = (os.environ[name] for name in
-                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as error:
-        raise MeasurementError(f"{error.args[0]} is not set; run this under signoff") from None
+    folder, header, netlist = signoff_paths()
     deck = argv[0]
 
     # devices by their nets

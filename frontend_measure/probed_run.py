@@ -86,14 +86,19 @@ def run(deck, folder, header, netlist, variables, root=".", params=None):
     return log
 
 
+def signoff_paths():
+    """Run folder, header and netlist that signoff gives a command bench."""
+    try:
+        return tuple(Path(os.environ[name]) for name in
+                     ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as error:
+        raise MeasurementError(f"{error.args[0]} is not set; run this under signoff") from None
+
+
 def main(argv):
     if len(argv) != 1:
         raise MeasurementError("usage: python -m frontend_measure.probed_run DECK")
-    try:
-        folder, header, netlist = (os.environ[name] for name in
-                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as error:
-        raise MeasurementError(f"{error.args[0]} is not set; run this under signoff") from None
+    folder, header, netlist = signoff_paths()
     variables = probe_variables(bench_devices(argv[0], netlist))
     print(run(argv[0], folder, header, netlist, variables), end="")
 
