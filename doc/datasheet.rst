@@ -132,7 +132,10 @@ Minimum, typical (tt) and maximum over the five sign-off corners: tt (1.8 V,
 on ss and low on ff. Rows that carry mismatch give the range over 20
 fixed-seed samples at tt. The values come from the clean-clone CI run of
 commit 1972e37 on 2026-12-20 (``.ci/run``, which calls ``signoff run`` on each
-configuration), called "the CI run" below.
+configuration), called "the CI run" below. The S11 and Rollett K rows hold
+with vss tied directly to the ground of the 50 ohm source. With inductance in
+the IP's ground, even a small fraction of a bond wire's, K falls below 1, and
+with 1 nH S11 is -6.8 dB at ff_cold (design review, case 21).
 
 .. include:: electrical.rst
 
@@ -159,7 +162,8 @@ keep flowing into ibias, which returns it to vss.
    * - Quantity
      - tt
      - Worst corner
-   * - Current from vdd
+   * - Current from vdd into the analog blocks, leaving out the test
+       controller, its output buffers and its logic
      - 1.6 nA
      - 0.44 uA (ff_hot)
    * - Current into the four LO pins together, at 1.0 V
@@ -167,8 +171,9 @@ keep flowing into ibias, which returns it to vss.
      - 66 nA (ff_hot)
 
 Both come from the power_down runs of the CI run (a 400 ns transient from the
-power-down operating point, extracted core). After pd is cleared, ID2 is back
-within its row 23 us later at every corner (servo runs of the CI run).
+power-down operating point, extracted core), which simulate the analog blocks
+alone. After pd is cleared, ID2 is back within its row 23 us later at every
+corner (servo runs of the CI run).
 
 Curves
 ------
@@ -192,7 +197,8 @@ Curves
    Verilog-A model at each corner with its parameters from that corner's block
    decks (``make p1db`` on the tree of commit 782f217, 2026-12-20). Dots mark
    the model's input P1dB. The cross is the transistors' gain at the model's
-   tt P1dB level, extracted core.
+   tt P1dB level after 130 ns, before their compression had settled,
+   extracted core.
 
 .. figure:: blockers.png
 
@@ -211,13 +217,12 @@ Compression and blockers
 
 The input P1dB from the model is -21.6 dBm at tt, -21.9 dBm at ss_hot, -24.4
 dBm at ss_cold, -17.9 dBm at ff_hot and -23.5 dBm at ff_cold (``make p1db`` on
-the tree of commit 782f217, 2026-12-20). At tt the transistors have compressed
-by 2.5 dB at the model's P1dB (27.43 dB against 29.97 dB at -70 dBm, one
-transient each, extracted core), and runs at -24 to -21 dBm put their own P1dB
-near -23 dBm. The model is therefore about 1.5 dB optimistic here. Both the
-model and the transistors collapse above about -20 dBm, where node x swings so
-far that the rectified mirror current pulls the IF nodes down and the baseband
-pairs' tails lose their headroom.
+the tree of commit 782f217, 2026-12-20). The transistor runs at these levels,
+the cross in the compression figure among them, were receiver transients of
+130 ns (extracted core) whose compression had not settled. Once settled the
+transistors compress near -25 dBm (design review, case 22) and have collapsed
+at the model's P1dB, so the model's P1dB at tt is optimistic by some 3 dB. Its
+blocker curves below should be read with that in mind.
 
 With a -60 dBm wanted tone, the model loses 1 dB of gain to an in-band blocker
 of -25 to -20 dBm within 105 MHz of the LO at every corner but ff_hot, where
@@ -252,8 +257,10 @@ Tester procedure
    20 dB; the same check of the I output in test-LO Q has not been run.
 5. Optionally, shift 0xA4, 0xA8 and 0xAC and read node x (through 20 kohm),
    vg_lna and vtail on mon with a high-impedance meter, then 0xB0 and measure
-   the supply current in power-down, which must stay below 10 uA. After a
-   later word that clears pd, wait another 25 us before measuring gain.
+   the supply current in power-down, which must stay below 10 uA. The
+   reading includes the test controller, whose power-down current with the
+   clock running has not been simulated. After a later word that clears pd,
+   wait another 25 us before measuring gain.
 6. A part passes when both test-mode gains lie in the gain window below.
 
 The window is taken at the tester's own conditions, 27 C and 1.8 V, by ``make

@@ -546,12 +546,12 @@ current, gives a share that holds.
 
 Large signals took three more attempts, judged at tt by ``signoff sim
 model/sweeps.toml p1db --corner tt`` against transistor runs of the model
-bench's receiver deck at -28 to -15 dBm (extracted core). On transistors the
-gain rises by 0.15 dB at -28 dBm, falls by 0.44 dB at -24 dBm, 0.94 dB at
--23 dBm, 1.8 dB at -22 dBm and 5 dB at -20 dBm, so the input P1dB is near
--23 dBm. At -24 dBm node x swings from -0.19 to +0.14 V about its bias and its
-DC falls by 34 mV; M2's mean current rises from 77 to 130 uA because M1's falls
-with its drain, and M3I's follows.
+bench's receiver deck at -28 to -15 dBm (extracted core). Those runs were
+transients of 130 ns whose compression had not settled. In them the gain
+rises by 0.15 dB at -28 dBm, falls by 0.44 dB at -24 dBm, 0.94 dB at -23 dBm,
+1.8 dB at -22 dBm and 5 dB at -20 dBm. At -24 dBm node x swings from
+-0.19 to +0.14 V about its bias and its DC falls by 34 mV; M2's mean current
+rises from 77 to 130 uA because M1's falls with its drain, and M3I's follows.
 
 .. list-table::
    :header-rows: 1
@@ -577,12 +577,11 @@ with its drain, and M3I's follows.
        gain made to fall with its input common mode (a logistic step fitted to
        a DC sweep of that common mode)
      - -21.6 dBm
-     - Kept. The model now expands by up to 1 dB near -26 dBm, which the
-       transistors do not, and compresses 1.4 dB later than they do. At the
-       model's P1dB the transistors have compressed by 2.5 dB. The collapse
-       above -20 dBm, where the IF nodes fall and the baseband tails lose
-       their headroom, now appears in the model too (25.7 dB at -20 dBm
-       against 23.1 dB on transistors).
+     - Kept. The model now expands by up to 1 dB near -26 dBm. Once settled
+       the transistors compress near -25 dBm (design review, case 22) and
+       have collapsed at the model's P1dB, so the model's P1dB at tt is
+       optimistic by some 3 dB, and its blocker curves should be read with
+       that in mind.
 
 The remaining difference is a matter for a later attempt: the model's switch
 law takes its curvature from the ratio of the pair's conductance with both

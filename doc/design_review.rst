@@ -297,6 +297,14 @@ built yet and stands in ``signoff/pending``.
      - Balance the switch pairs' wiring and the LO mux's paths.
      - project row on the mission output offset; a recorded two-tone run
      - later (the chip's conditions in the benches)
+   * - 31
+     - Documents gave transistor compression from unsettled 130 ns runs,
+       power-down current without the controller, and no ground for S11 and
+       K.
+     - low
+     - Documents corrected; no circuit or limit changed.
+     - datasheet, README
+     - now
 
 Cases 9 and 10 held for the plan as written, since it had neither check. On
 the first circuits, in the sign-off run of 2026-12-19, Q led I by 89.5 to

@@ -55,7 +55,7 @@ mismatch samples at typical.
 | ID2 under mismatch, 20 samples | 64 to 96 uA (project row) | 70.4 to 86.7 uA | 74.1 to 88.6 uA | servo |
 | Mirror RF ratio, M3I over M2 at 2.44 GHz | 0.9 to 1.1 (project row) | 1.059 (ff_cold) | 1.057 (ff_cold) | mirror |
 | Q relative to I at the outputs | 85 to 95 degrees (project row) | 90.23 (ss_cold) | 90.13 (ss_cold) | conv |
-| Supply current in power-down | at most 10 uA (project row) | 0.44 uA (ff_hot) | 0.44 uA (ff_hot) | power_down |
+| Supply current in power-down, analog blocks without the test controller | at most 10 uA (project row) | 0.44 uA (ff_hot) | 0.44 uA (ff_hot) | power_down |
 | Smallest V_DS - V_DSAT of the devices meant to be saturated | at least 50 mV (project row) | 64 mV (ff_hot) | 63 mV (ff_hot) | operating_point |
 | LO mux on-resistance, worst path | at most 570 ohm (project row) | 379 ohm (ss_cold) | 379 ohm (ss_cold) | lo_mux |
 | LO mux disabled-path current | at most 10 uA (project row) | 6.0 uA (ss_hot) | 6.0 uA (ss_hot) | lo_mux |
@@ -75,18 +75,23 @@ when the bench holds a pin at 1.6 V, 20 mV under their gates. The row
 give the three attempts on it. The I/Q gain mismatch, a stretch row, is
 missed.
 
-In power-down the IP draws 0.44 uA from vdd at worst (ff_hot) and 1.6 nA at
-tt, and the LO pins at their 1.0 V common mode draw 66 nA together at ff_hot
-(power_down runs of the CI run). IB, the current that MP feeds into node x,
-runs from 2.36 mA (ss_cold) to 2.93 mA (ff_hot), from the operating_point runs
-of the same run.
+In power-down the analog blocks draw 0.44 uA from vdd at worst (ff_hot) and
+1.6 nA at tt, and the LO pins at their 1.0 V common mode draw 66 nA together
+at ff_hot (power_down runs of the CI run). The supply figure leaves out the
+test controller, its output buffers and its logic. IB, the current that MP
+feeds into node x, runs from 2.36 mA (ss_cold) to 2.93 mA (ff_hot), from the
+operating_point runs of the same run.
 
 The Verilog-A model (`model/frontend.va`) takes its parameters from block
 decks at each corner and runs the same mission-mode stimulus as the
 transistors. From `make p1db` on the tree of commit 782f217, before the bias
 and LO mux repairs, its input P1dB is -21.6 dBm at tt (-17.9 to -24.4 dBm
-over the corners). A transistor transient at that level (tt, extracted core)
-had compressed by 2.5 dB, and the transistors' own P1dB was near -23 dBm.
+over the corners). The transistor runs it was set beside were receiver
+transients of 130 ns (tt, extracted core) whose compression had not settled.
+Once settled the transistors compress near -25 dBm (design review, case 22)
+and have collapsed at the model's P1dB, so the model's P1dB at tt is
+optimistic by some 3 dB, and its blocker curves should be read with that in
+mind.
 `doc/datasheet.rst` has the sweeps, the electrical table and the tester
 procedure with its gain window, 27.0 to 32.0 dB, from `make tester-window` on
 the tree of commit 09757e0 (conv at the three process corners at 27 C and
